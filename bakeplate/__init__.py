@@ -1,0 +1,1 @@
+"""Layout primitives for bakeplate's analog blocks on SKY130."""

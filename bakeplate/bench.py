@@ -1,0 +1,56 @@
+"""Reading figures from the log of an ngspice bench."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_figures(text, name):
+    """Every value printed as 'name = number', in order. Fails on none or on a garbled one."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) != name:
+            if re.match(rf"^\s*{re.escape(name)}\b", line):
+                raise BenchError(f"unreadable line for {name}: {line.strip()!r}")
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as err:
+            raise BenchError(f"{name} is not a number: {match.group(2)!r}") from err
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite: {match.group(2)!r}")
+        values.append(value)
+    if not values:
+        raise BenchError(f"the bench printed no {name}")
+    return values
+
+
+def run_ngspice(deck, folder, timeout=300):
+    """Run one deck in batch mode on one thread, in its own folder, and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run(["ngspice", "-b", "-n", str(path)], cwd=folder, env=env,
+                             capture_output=True, text=True, timeout=timeout,
+                             stdin=subprocess.DEVNULL)
+    except FileNotFoundError as err:
+        raise BenchError("ngspice is not on PATH") from err
+    except subprocess.TimeoutExpired as err:
+        raise BenchError(f"ngspice did not finish {path}") from err
+    output = run.stdout + run.stderr
+    (folder / "run.log").write_text(output)
+    if run.returncode != 0 or re.search(r"^\s*Error\b", output, re.MULTILINE):
+        raise BenchError(f"ngspice failed on {path} (exit {run.returncode})")
+    return output

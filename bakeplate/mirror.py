@@ -1,0 +1,120 @@
+"""Simple current mirror, nfet or pfet, with interdigitated fingers and end dummies."""
+
+from bakeplate import rules
+from bakeplate.devices import unit_device
+from bakeplate.draw import Box, Canvas
+from bakeplate.primitive import Primitive, render
+
+MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
+BUS_HEIGHT = 0.5
+BUS_GAP = 0.3
+WELL_MARGIN = 0.4
+
+
+def mirror_name(polarity, w, l, fingers, ratio):
+    size = f"w{w:.2f}_l{l:.2f}".replace(".", "p")
+    return f"mirror_{polarity}_{size}_f{fingers}_r{ratio}"
+
+
+def finger_order(fingers, ratio):
+    """Input (I) and output (O) fingers spread evenly along the row, dummies (D) at the ends."""
+    total = fingers * (ratio + 1)
+    inputs = {int((index + 0.5) * total / fingers) for index in range(fingers)}
+    row = ["I" if slot in inputs else "O" for slot in range(total)]
+    return ["D"] + row + ["D"]
+
+
+def unit_geometry(canvas, cell):
+    diff = canvas.shapes(cell, "diff")[0]
+    metals = canvas.shapes(cell, "met1")
+    columns = sorted((m for m in metals if m.y0 < diff.y1), key=lambda m: m.x0)
+    gates = [m for m in metals if m.y0 >= diff.y1]
+    if len(columns) != 2 or len(gates) != 1:
+        raise ValueError(f"unexpected unit device drawing in {cell.name}")
+    return diff, columns[0], columns[1], gates[0]
+
+
+def bounds(boxes):
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+               max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+
+def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magic"):
+    if polarity not in MODEL:
+        raise ValueError(f"polarity must be 'n' or 'p', not {polarity!r}")
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio must be a whole number of 1 or more, not {ratio}")
+    model = MODEL[polarity]
+    name = mirror_name(polarity, w, l, fingers, ratio)
+    canvas = Canvas(name)
+    cell = canvas.device(unit_device(model, w, l, 1, build=build, magic=magic))
+    diff, source, drain, gate = unit_geometry(canvas, cell)
+    pitch = rules.snap(diff.width + rules.DIFFTAP_SPACE)
+    order = finger_order(fingers, ratio)
+
+    # devices
+    for slot in range(len(order)):
+        canvas.place(cell, slot * pitch, 0)
+    centres = [slot * pitch for slot in range(len(order))]
+    active = [x for x, role in zip(centres, order) if role != "D"]
+
+    # gate strip, tied to the input drains
+    strip = canvas.rect("met1", Box(active[0] + min(source.x0, gate.x0), gate.y0,
+                                    active[-1] + max(drain.x1, gate.x1), gate.y1))
+    for x, role in zip(centres, order):
+        if role == "I":
+            canvas.rect("met1", Box(x + drain.x0, drain.y1, x + drain.x1, gate.y0))
+
+    # output bus on met2, rail bus on met1 below it
+    bottom = min(source.y0, drain.y0)
+    out_bus = Box(0, bottom - BUS_GAP - BUS_HEIGHT, 0, bottom - BUS_GAP)
+    rail_bus = Box(centres[0] + source.x0, out_bus.y0 - BUS_GAP - BUS_HEIGHT,
+                   centres[-1] + drain.x1, out_bus.y0 - BUS_GAP)
+    outputs = [x for x, role in zip(centres, order) if role == "O"]
+    out_bus = canvas.rect("met2", Box(outputs[0] + drain.cx - 0.3, out_bus.y0,
+                                      outputs[-1] + drain.cx + 0.3, out_bus.y1))
+    canvas.rect("met1", rail_bus)
+    for x, role in zip(centres, order):
+        canvas.rect("met1", Box(x + source.x0, rail_bus.y1 - 0.01, x + source.x1, source.y0))
+        if role == "O":
+            pad = rules.VIA1_SIZE / 2 + rules.M1_ENCLOSE_VIA1_END
+            canvas.rect("met1", Box(x + drain.x0, out_bus.cy - pad, x + drain.x1, drain.y0))
+            canvas.via1(x + drain.cx, out_bus.cy)
+        elif role == "D":
+            canvas.rect("met1", Box(x + drain.x0, rail_bus.y1 - 0.01, x + drain.x1, drain.y0))
+            canvas.rect("met1", Box(x + source.x0, source.y0, x + drain.x1, gate.y1))
+
+    # implants and threshold marker over the whole row
+    first, last = centres[0], centres[-1]
+    implant = "nsdm" if polarity == "n" else "psdm"
+    for layer in (implant, "lvtn"):
+        own = bounds(canvas.shapes(cell, layer))
+        canvas.rect(layer, Box(first + own.x0, own.y0, last + own.x1, own.y1))
+
+    # substrate or well tap
+    tap_kind = "p" if polarity == "n" else "n"
+    tap_top = rail_bus.y0 - BUS_GAP
+    tap_metal, tap_implant = canvas.tap_strip(
+        tap_kind, rail_bus.x0, rail_bus.x1,
+        tap_top - rules.LICON_SIZE - 2 * rules.TAP_ENCLOSE_LICON)
+    if polarity == "p":
+        row = Box(first + diff.x0, diff.y0, last + diff.x1, diff.y1)
+        canvas.rect("nwell", bounds([row, tap_implant]).grown(WELL_MARGIN))
+
+    # ports
+    canvas.pin("met1", "IN", strip)
+    canvas.pin("met2", "OUT", out_bus)
+    canvas.pin("met1", "RAIL", rail_bus)
+    canvas.pin("met1", "BULK", tap_metal)
+
+    # netlist
+    units = []
+    for index, role in enumerate(order):
+        drain_net = {"I": "IN", "O": "OUT", "D": "RAIL"}[role]
+        gate_net = "RAIL" if role == "D" else "IN"
+        units.append({"name": f"{role}{index}", "drain": drain_net,
+                      "gate": gate_net, "source": "RAIL"})
+    spice = render("simple_mirror.spice.j2", name=name, polarity=polarity, model=model,
+                   w=w, l=l, fingers=fingers, ratio=ratio, units=units)
+    return Primitive(name=name, canvas=canvas, spice=spice,
+                     ports=["IN", "OUT", "RAIL", "BULK"], devices=len(order))

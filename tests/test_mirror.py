@@ -1,0 +1,69 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from bakeplate.mirror import finger_order, simple_mirror
+
+
+def layout_of(primitive, build):
+    gds, spice = primitive.write(build)
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, spice.read_text()
+
+
+def labels(top):
+    layout = top.layout()
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text_string)
+    return found
+
+
+@pytest.mark.parametrize("polarity, w, l, fingers, ratio", [
+    ("n", 1.0, 0.5, 1, 5),
+    ("p", 0.42, 0.35, 2, 1),
+])
+def test_netlist_matches_layout(build, polarity, w, l, fingers, ratio):
+    layout, spice = layout_of(simple_mirror(polarity, w, l, fingers, ratio, build=build), build)
+    top = layout.top_cell()
+    header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", spice, re.MULTILINE)
+    assert header.group(1) == top.name
+    assert set(header.group(2).split()) == labels(top)
+    devices = [line for line in spice.splitlines() if line.startswith("X")]
+    assert len(devices) == top.child_instances() == fingers * (ratio + 1) + 2
+
+
+def test_netlist_has_the_mirror_connections(build):
+    spice = simple_mirror("n", 1.0, 0.5, 1, 5, build=build).spice
+    rows = [line.split() for line in spice.splitlines() if line.startswith("X")]
+    outputs = [row for row in rows if row[1:4] == ["OUT", "IN", "RAIL"]]
+    inputs = [row for row in rows if row[1:4] == ["IN", "IN", "RAIL"]]
+    dummies = [row for row in rows if row[1:4] == ["RAIL", "RAIL", "RAIL"]]
+    assert (len(inputs), len(outputs), len(dummies)) == (1, 5, 2)
+    assert all("L=0.5" in row and "W=1.0" in row for row in rows)
+
+
+@pytest.mark.parametrize("fingers, ratio, expected", [
+    (1, 1, "DOID"),
+    (1, 5, "DOOOIOOD"),
+    (2, 1, "DOIOID"),
+    (4, 1, "DOIOIOIOID"),
+])
+def test_finger_order(fingers, ratio, expected):
+    assert "".join(finger_order(fingers, ratio)) == expected
+
+
+def test_inputs_are_spread_over_the_row():
+    row = finger_order(8, 1)[1:-1]
+    assert row.count("I") == 8 and row.count("O") == 8
+    assert "II" not in "".join(row) and "OO" not in "".join(row)
+
+
+@pytest.mark.parametrize("polarity, ratio", [("x", 1), ("n", 0), ("n", 1.5)])
+def test_bad_mirror_parameters(build, polarity, ratio):
+    with pytest.raises(ValueError):
+        simple_mirror(polarity, 1.0, 0.5, 1, ratio, build=build)

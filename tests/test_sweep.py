@@ -1,0 +1,31 @@
+import tomllib
+from pathlib import Path
+
+from bakeplate.sweep import MIRRORS, cells
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+
+# ngspice's own defaults
+DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14}
+
+
+def test_configuration_lists_the_sweep():
+    assert CONFIG["library"]["cells"] == cells()
+
+
+def test_sweep_covers_sizes_of_each_polarity():
+    for polarity in ("n", "p"):
+        sizes = [size for size in MIRRORS if size[0] == polarity]
+        fingers = [size[3] for size in sizes]
+        ratios = [size[4] for size in sizes]
+        assert len(sizes) >= 3
+        assert min(fingers) == 1 and max(fingers) >= 8
+        assert 1 in ratios and max(ratios) > 1
+        assert any(size[4] == 5 and size[2] >= 0.5 for size in sizes)
+
+
+def test_simulation_tolerances_are_tighter_than_defaults():
+    options = dict(item.split("=") for item in CONFIG["spice"]["options"].split())
+    for name, default in DEFAULTS.items():
+        assert float(options[name]) < default, name

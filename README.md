@@ -1,0 +1,37 @@
+# bakeplate
+
+bakeplate designs the phase-frequency detector and charge pump of an integer-N
+synthesizer on SKY130, running from a 1.2 V rail shared with the counter logic.
+The blocks are drawn from a Python library of layout primitives (`bakeplate/`):
+each primitive is a function of its sizes that returns a layout cell, drawn from
+Magic's sky130 device generators and wired with klayout.db, together with the
+SPICE subcircuit of the same sizes.
+
+The library holds the simple current mirror, nfet and pfet, so far. Its signed-off
+sweep is listed in `bakeplate/sweep.py` and in `signoff/primitives.toml`, and the
+mirror testbench is `benches/mirror.sp.j2`.
+
+## Tools
+
+The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Python packages are in
+`requirements.txt`.
+
+## Commands
+
+    make        # build every layout and netlist, then signoff run on each configuration
+    make test   # unit tests, then the signoff runs (CI runs this)
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
+ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`,
+which CI prints at the end of every run.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| bakeplate/ | primitives, rule values, unit-device generation, sweep |
+| benches/ | ngspice testbenches |
+| signoff/ | configurations, the locked limits and the open items |
+| docs/ | design notes and the design-review table |
+| tests/ | pytest; tests/cases holds inputs written for the tests |
