@@ -10,15 +10,19 @@ views:
 	$(PYTHON) -m bakeplate.sweep $(BUILD)
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL
-signoff: views
+define run-signoff
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+endef
+
+signoff: views
+	$(run-signoff)
 
 test: views
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory signoff
+	$(run-signoff)
 
 clean:
 	rm -rf $(BUILD)

@@ -124,11 +124,12 @@ class Canvas:
         tap = self.rect("tap", Box(x0, y0, x1, y0 + tap_height))
         cy = tap.cy
         inner = x0 + rules.TAP_ENCLOSE_LICON
-        self.contact_row("licon", rules.LICON_SIZE, rules.LICON_SPACE + 0.17,
+        self.contact_row("licon", rules.LICON_SIZE, rules.LICON_SPACE,
                          inner, x1 - rules.TAP_ENCLOSE_LICON, cy)
         half_li = rules.LICON_SIZE / 2 + rules.LI_ENCLOSE_LICON_END
-        self.rect("li1", Box(x0 + 0.04, cy - half_li, x1 - 0.04, cy + half_li))
-        self.contact_row("mcon", rules.MCON_SIZE, rules.MCON_SPACE + 0.17,
+        li_inset = rules.TAP_ENCLOSE_LICON - rules.LI_ENCLOSE_LICON_END
+        self.rect("li1", Box(x0 + li_inset, cy - half_li, x1 - li_inset, cy + half_li))
+        self.contact_row("mcon", rules.MCON_SIZE, rules.MCON_SPACE,
                          inner, x1 - rules.TAP_ENCLOSE_LICON, cy)
         half_m1 = rules.MCON_SIZE / 2 + rules.M1_ENCLOSE_MCON_END
         metal = self.rect("met1", Box(x0, cy - half_m1, x1, cy + half_m1))

@@ -8,6 +8,7 @@ from bakeplate.primitive import Primitive, render
 MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 BUS_HEIGHT = 0.5
 BUS_GAP = 0.3
+BUS_END = 0.3
 WELL_MARGIN = 0.4
 
 
@@ -66,14 +67,13 @@ def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magi
             canvas.rect("met1", Box(x + drain.x0, drain.y1, x + drain.x1, gate.y0))
 
     # output bus on met2, rail bus on met1 below it
-    bottom = min(source.y0, drain.y0)
-    out_bus = Box(0, bottom - BUS_GAP - BUS_HEIGHT, 0, bottom - BUS_GAP)
-    rail_bus = Box(centres[0] + source.x0, out_bus.y0 - BUS_GAP - BUS_HEIGHT,
-                   centres[-1] + drain.x1, out_bus.y0 - BUS_GAP)
+    out_top = min(source.y0, drain.y0) - BUS_GAP
+    out_bottom = out_top - BUS_HEIGHT
     outputs = [x for x, role in zip(centres, order) if role == "O"]
-    out_bus = canvas.rect("met2", Box(outputs[0] + drain.cx - 0.3, out_bus.y0,
-                                      outputs[-1] + drain.cx + 0.3, out_bus.y1))
-    canvas.rect("met1", rail_bus)
+    out_bus = canvas.rect("met2", Box(outputs[0] + drain.cx - BUS_END, out_bottom,
+                                      outputs[-1] + drain.cx + BUS_END, out_top))
+    rail_bus = canvas.rect("met1", Box(centres[0] + source.x0, out_bottom - BUS_GAP - BUS_HEIGHT,
+                                       centres[-1] + drain.x1, out_bottom - BUS_GAP))
     for x, role in zip(centres, order):
         canvas.rect("met1", Box(x + source.x0, rail_bus.y1 - 0.01, x + source.x1, source.y0))
         if role == "O":

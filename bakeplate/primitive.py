@@ -5,14 +5,16 @@ from pathlib import Path
 
 import jinja2
 
+ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    loader=jinja2.FileSystemLoader([ROOT / "bakeplate" / "templates", ROOT / "benches"]),
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
 
 
 def render(template, **values):
+    """Fill a netlist template (bakeplate/templates) or a bench template (benches)."""
     return TEMPLATES.get_template(template).render(**values)
 
 

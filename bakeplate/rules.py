@@ -4,6 +4,8 @@ Each value carries the rule's name in the kit's design rules. Devices come
 from Magic's generator, which keeps its own rules inside each unit.
 """
 
+import math
+
 GRID = 0.005
 
 # (GDS layer, datatype)
@@ -72,9 +74,9 @@ M2_ENCLOSE_VIA1_END = 0.085   # m2.5
 
 
 def snap(value, up=True):
-    """Round a length in um onto the manufacturing grid."""
+    """Round a length in um onto the manufacturing grid, up or down."""
     steps = value / GRID
     whole = round(steps)
     if abs(steps - whole) > 1e-6:
-        whole = int(steps) + (1 if up and steps > 0 else 0)
+        whole = math.ceil(steps) if up else math.floor(steps)
     return round(whole * GRID, 3)

@@ -3,11 +3,8 @@
 import sys
 from pathlib import Path
 
-import jinja2
-
 from bakeplate.mirror import mirror_name, simple_mirror
-
-ROOT = Path(__file__).resolve().parent.parent
+from bakeplate.primitive import render
 
 # polarity, W, L, input fingers, ratio
 MIRRORS = [
@@ -30,9 +27,7 @@ def cells():
 
 
 def mirror_deck(entries):
-    template = jinja2.Template((ROOT / "benches" / "mirror.sp.j2").read_text(),
-                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return template.render(mirrors=entries)
+    return render("mirror.sp.j2", mirrors=entries)
 
 
 def build(out="build"):

@@ -3,6 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
+from bakeplate import rules
 from bakeplate.mirror import finger_order, simple_mirror
 
 
@@ -67,3 +68,14 @@ def test_inputs_are_spread_over_the_row():
 def test_bad_mirror_parameters(build, polarity, ratio):
     with pytest.raises(ValueError):
         simple_mirror(polarity, 1.0, 0.5, 1, ratio, build=build)
+
+
+@pytest.mark.parametrize("value, up, expected", [
+    (0.27, True, 0.27),
+    (0.271, True, 0.275),
+    (0.271, False, 0.27),
+    (-0.271, True, -0.27),
+    (-0.271, False, -0.275),
+])
+def test_snap_to_grid(value, up, expected):
+    assert rules.snap(value, up) == pytest.approx(expected)

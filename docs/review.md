@@ -1,6 +1,6 @@
 # Design review table
 
-Each finding of the design review of the PFD and charge pump plan is tied here to
+Each finding of "Design review of the PFD and charge pump plan" is tied here to
 the test or run that covers it in the project. A finding whose part is not built
 yet names the part it waits for, and that part's row stays in the open-items list.
 
@@ -21,9 +21,10 @@ yet names the part it waits for, and that part's row stays in the open-items lis
 
 ## Second review
 
-A second reading of the plan raised three cases. No part that they concern is built
-yet, so none could be simulated. Each case holds for the plan as written, and its
-rule is carried in the open-items row of the part it applies to.
+A second review of "PFD and charge pump on SKY130" and its specification raised
+three cases. No part that they concern is built yet, so none could be simulated.
+Each case holds for the design as written there, and its rule is carried in the
+open-items row of the part it applies to.
 
 | Case | What goes wrong | Rule for the part | Open-items row |
 |---|---|---|---|
