@@ -5,6 +5,7 @@ import pytest
 
 from bakeplate import rules
 from bakeplate.mirror import finger_order, simple_mirror
+from bakeplate.sweep import MIRRORS
 
 
 def layout_of(primitive, build):
@@ -24,10 +25,7 @@ def labels(top):
     return found
 
 
-@pytest.mark.parametrize("polarity, w, l, fingers, ratio", [
-    ("n", 1.0, 0.5, 1, 5),
-    ("p", 0.42, 0.35, 2, 1),
-])
+@pytest.mark.parametrize("polarity, w, l, fingers, ratio", MIRRORS + [("p", 0.42, 0.35, 2, 1)])
 def test_netlist_matches_layout(build, polarity, w, l, fingers, ratio):
     layout, spice = layout_of(simple_mirror(polarity, w, l, fingers, ratio, build=build), build)
     top = layout.top_cell()

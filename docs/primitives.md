@@ -62,6 +62,9 @@ points (limit 2%).
 | mirror_p_w2p00_l0p50_f1_r5 | p | 2.0 / 0.5 | 1 | 5 | 61.5 | 0.0093 | ff, 1.2 V |
 | mirror_p_w2p00_l1p00_f8_r1 | p | 2.0 / 1.0 | 8 | 1 | 181.7 | 0.0028 | ff, 1.2 V |
 
+The same bench inside `.ci/run` at commit 3cf6a6d, after the tap contacts were
+redrawn at the least spacing, gave the same worst figures to the digits shown.
+
 The 1:5 mirrors show the largest error. Their output fingers carry five times the
 current of the input finger along the same rail bus, so the sources do not all sit
 at one voltage, while in the 1:1 mirrors the input and output currents are equal
