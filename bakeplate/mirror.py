@@ -43,8 +43,9 @@ def bounds(boxes):
 def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magic"):
     if polarity not in MODEL:
         raise ValueError(f"polarity must be 'n' or 'p', not {polarity!r}")
-    if int(ratio) != ratio or ratio < 1:
-        raise ValueError(f"ratio must be a whole number of 1 or more, not {ratio}")
+    for label, value in (("fingers", fingers), ("ratio", ratio)):
+        if int(value) != value or value < 1:
+            raise ValueError(f"{label} must be a whole number of 1 or more, not {value}")
     model = MODEL[polarity]
     name = mirror_name(polarity, w, l, fingers, ratio)
     canvas = Canvas(name)

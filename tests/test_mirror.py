@@ -62,10 +62,12 @@ def test_inputs_are_spread_over_the_row():
     assert "II" not in "".join(row) and "OO" not in "".join(row)
 
 
-@pytest.mark.parametrize("polarity, ratio", [("x", 1), ("n", 0), ("n", 1.5)])
-def test_bad_mirror_parameters(build, polarity, ratio):
+@pytest.mark.parametrize("polarity, fingers, ratio", [
+    ("x", 1, 1), ("n", 1, 0), ("n", 1, 1.5), ("n", 0, 1), ("p", 2.5, 1),
+])
+def test_bad_mirror_parameters(build, polarity, fingers, ratio):
     with pytest.raises(ValueError):
-        simple_mirror(polarity, 1.0, 0.5, 1, ratio, build=build)
+        simple_mirror(polarity, 1.0, 0.5, fingers, ratio, build=build)
 
 
 @pytest.mark.parametrize("value, up, expected", [
