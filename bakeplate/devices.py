@@ -19,7 +19,7 @@ MODELS = {
 # Magic prints these when it replaces a parameter it was given.
 CHANGED = re.compile(
     r"must be (>=|<=|an integer|numeric|at least)|can't be more than", re.IGNORECASE)
-FAILED = re.compile(r"^(Error|.*\berror\b)", re.IGNORECASE | re.MULTILINE)
+FAILED = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class DeviceError(Exception):

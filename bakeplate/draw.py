@@ -26,19 +26,12 @@ class Box:
         return self.x1 - self.x0
 
     @property
-    def height(self):
-        return self.y1 - self.y0
-
-    @property
     def cx(self):
         return (self.x0 + self.x1) / 2
 
     @property
     def cy(self):
         return (self.y0 + self.y1) / 2
-
-    def moved(self, dx, dy):
-        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
     def grown(self, margin):
         return Box(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
@@ -97,9 +90,6 @@ class Canvas:
         for shape in cell.shapes(self.layer(name)).each():
             found.append(box_of(shape.bbox()))
         return found
-
-    def extent(self):
-        return box_of(self.top.bbox())
 
     def write(self, path):
         self.layout.write(str(path))

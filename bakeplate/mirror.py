@@ -10,6 +10,7 @@ BUS_HEIGHT = 0.5
 BUS_GAP = 0.3
 BUS_END = 0.3
 WELL_MARGIN = 0.4
+OVERLAP = 0.01
 
 
 def mirror_name(polarity, w, l, fingers, ratio):
@@ -76,13 +77,13 @@ def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magi
     rail_bus = canvas.rect("met1", Box(centres[0] + source.x0, out_bottom - BUS_GAP - BUS_HEIGHT,
                                        centres[-1] + drain.x1, out_bottom - BUS_GAP))
     for x, role in zip(centres, order):
-        canvas.rect("met1", Box(x + source.x0, rail_bus.y1 - 0.01, x + source.x1, source.y0))
+        canvas.rect("met1", Box(x + source.x0, rail_bus.y1 - OVERLAP, x + source.x1, source.y0))
         if role == "O":
             pad = rules.VIA1_SIZE / 2 + rules.M1_ENCLOSE_VIA1_END
             canvas.rect("met1", Box(x + drain.x0, out_bus.cy - pad, x + drain.x1, drain.y0))
             canvas.via1(x + drain.cx, out_bus.cy)
         elif role == "D":
-            canvas.rect("met1", Box(x + drain.x0, rail_bus.y1 - 0.01, x + drain.x1, drain.y0))
+            canvas.rect("met1", Box(x + drain.x0, rail_bus.y1 - OVERLAP, x + drain.x1, drain.y0))
             canvas.rect("met1", Box(x + source.x0, source.y0, x + drain.x1, gate.y1))
 
     # implants and threshold marker over the whole row
