@@ -33,8 +33,21 @@ class Box:
     def cy(self):
         return (self.y0 + self.y1) / 2
 
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
     def grown(self, margin):
         return Box(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+
+def bounds(boxes):
+    boxes = list(boxes)
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+               max(b.x1 for b in boxes), max(b.y1 for b in boxes))
 
 
 def box_of(dbox):
@@ -91,19 +104,55 @@ class Canvas:
             found.append(box_of(shape.bbox()))
         return found
 
+    def terminals(self, cell):
+        """Diffusion, left and right met1 columns and the gate pad of a one-finger unit device."""
+        diff = self.shapes(cell, "diff")[0]
+        metals = self.shapes(cell, "met1")
+        columns = sorted((m for m in metals if m.y0 < diff.y1), key=lambda m: m.x0)
+        gates = [m for m in metals if m.y0 >= diff.y1]
+        if len(columns) != 2 or len(gates) != 1:
+            raise ValueError(f"unexpected unit device drawing in {cell.name}")
+        return diff, columns[0], columns[1], gates[0]
+
+    def extent(self, cell, layers):
+        """Bounding box of the named layers of a cell, in the cell's own um."""
+        return bounds(box for name in layers for box in self.shapes(cell, name))
+
+    def drawn_extent(self, skip=("nwell",), only=None):
+        """Bounding box of the top cell's shapes so far, in um, with or without some layers."""
+        boxes = []
+        for name, (number, datatype) in LAYERS.items():
+            index = self.layout.find_layer(number, datatype)
+            if index is None or name.endswith((".label", ".pin")):
+                continue
+            if (only is not None and name not in only) or (only is None and name in skip):
+                continue
+            found = self.top.bbox_per_layer(index)
+            if not found.empty():
+                boxes.append(box_of(found))
+        return bounds(boxes)
+
     def write(self, path):
         self.layout.write(str(path))
 
     # contacts and taps
 
-    def contact_row(self, cut, size, space, x0, x1, cy):
-        """A row of square cuts centred on cy, spread evenly over x0..x1."""
-        count = max(1, int((x1 - x0 + space) // (size + space)))
+    def contact_row(self, cut, size, space, x0, x1, cy, vertical=False):
+        """A row of square cuts centred on cy, spread evenly over x0..x1.
+
+        With vertical set, the row runs along y from x0 to x1 and is centred on x = cy.
+        """
+        x0, x1 = rules.snap(x0, up=True), rules.snap(x1, up=False)
+        count = max(1, int((x1 - x0 + space + 1e-9) // (size + space)))
         pitch = 0 if count == 1 else rules.snap((x1 - x0 - size) / (count - 1), up=False)
-        start = rules.snap((x0 + x1) / 2 - ((count - 1) * pitch + size) / 2, up=False)
+        slack = x1 - x0 - (count - 1) * pitch - size
+        start = x0 + rules.snap(slack / 2, up=False)
         for index in range(count):
-            left = start + index * pitch
-            self.rect(cut, Box(left, cy - size / 2, left + size, cy + size / 2))
+            low = start + index * pitch
+            if vertical:
+                self.rect(cut, Box(cy - size / 2, low, cy + size / 2, low + size))
+            else:
+                self.rect(cut, Box(low, cy - size / 2, low + size, cy + size / 2))
 
     def tap_strip(self, kind, x0, x1, y0):
         """A substrate (p) or well (n) tap strip from x0 to x1 with its bottom edge at y0.
@@ -135,4 +184,6 @@ class Canvas:
         side = half + rules.M1_ENCLOSE_VIA1
         end = half + rules.M1_ENCLOSE_VIA1_END
         self.rect("met1", Box(x - side, y - end, x + side, y + end))
+        side = half + rules.M2_ENCLOSE_VIA1
+        end = half + rules.M2_ENCLOSE_VIA1_END
         self.rect("met2", Box(x - end, y - side, x + end, y + side))

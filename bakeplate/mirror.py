@@ -2,8 +2,9 @@
 
 from bakeplate import rules
 from bakeplate.devices import unit_device
-from bakeplate.draw import Box, Canvas
+from bakeplate.draw import Box, Canvas, bounds
 from bakeplate.primitive import Primitive, render
+from bakeplate.rings import ring_around
 
 MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 BUS_HEIGHT = 0.5
@@ -13,9 +14,9 @@ WELL_MARGIN = 0.4
 OVERLAP = 0.01
 
 
-def mirror_name(polarity, w, l, fingers, ratio):
+def mirror_name(polarity, w, l, fingers, ratio, ring=False):
     size = f"w{w:.2f}_l{l:.2f}".replace(".", "p")
-    return f"mirror_{polarity}_{size}_f{fingers}_r{ratio}"
+    return f"mirror_{polarity}_{size}_f{fingers}_r{ratio}" + ("_ring" if ring else "")
 
 
 def finger_order(fingers, ratio):
@@ -26,32 +27,40 @@ def finger_order(fingers, ratio):
     return ["D"] + row + ["D"]
 
 
-def unit_geometry(canvas, cell):
-    diff = canvas.shapes(cell, "diff")[0]
-    metals = canvas.shapes(cell, "met1")
-    columns = sorted((m for m in metals if m.y0 < diff.y1), key=lambda m: m.x0)
-    gates = [m for m in metals if m.y0 >= diff.y1]
-    if len(columns) != 2 or len(gates) != 1:
-        raise ValueError(f"unexpected unit device drawing in {cell.name}")
-    return diff, columns[0], columns[1], gates[0]
-
-
-def bounds(boxes):
-    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
-               max(b.x1 for b in boxes), max(b.y1 for b in boxes))
-
-
-def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magic"):
+def check_mirror(polarity, fingers, ratio):
     if polarity not in MODEL:
         raise ValueError(f"polarity must be 'n' or 'p', not {polarity!r}")
     for label, value in (("fingers", fingers), ("ratio", ratio)):
         if int(value) != value or value < 1:
             raise ValueError(f"{label} must be a whole number of 1 or more, not {value}")
+
+
+def tie_bulk(canvas, polarity, rail_bus, rows, ring):
+    """A tap strip under the rail bus, or a ring around everything drawn so far.
+
+    Returns the BULK metal and the rings drawn.
+    """
+    kind = "p" if polarity == "n" else "n"
+    if ring:
+        drawn = ring_around(canvas, kind, canvas.drawn_extent())
+        return drawn.bottom, [drawn]
+    tap_top = rail_bus.y0 - BUS_GAP
+    metal, implant = canvas.tap_strip(
+        kind, rail_bus.x0, rail_bus.x1, tap_top - rules.LICON_SIZE - 2 * rules.TAP_ENCLOSE_LICON)
+    if polarity == "p":
+        # the units' own wells reach past their rows, and must not leave gaps between them
+        units = canvas.drawn_extent(only=["nwell"])
+        canvas.rect("nwell", bounds([rows.grown(WELL_MARGIN), implant.grown(WELL_MARGIN), units]))
+    return metal, []
+
+
+def simple_mirror(polarity, w, l, fingers=1, ratio=1, ring=False, build="build", magic="magic"):
+    check_mirror(polarity, fingers, ratio)
     model = MODEL[polarity]
-    name = mirror_name(polarity, w, l, fingers, ratio)
+    name = mirror_name(polarity, w, l, fingers, ratio, ring)
     canvas = Canvas(name)
     cell = canvas.device(unit_device(model, w, l, 1, build=build, magic=magic))
-    diff, source, drain, gate = unit_geometry(canvas, cell)
+    diff, source, drain, gate = canvas.terminals(cell)
     pitch = rules.snap(diff.width + rules.DIFFTAP_SPACE)
     order = finger_order(fingers, ratio)
 
@@ -94,20 +103,14 @@ def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magi
         canvas.rect(layer, Box(first + own.x0, own.y0, last + own.x1, own.y1))
 
     # substrate or well tap
-    tap_kind = "p" if polarity == "n" else "n"
-    tap_top = rail_bus.y0 - BUS_GAP
-    tap_metal, tap_implant = canvas.tap_strip(
-        tap_kind, rail_bus.x0, rail_bus.x1,
-        tap_top - rules.LICON_SIZE - 2 * rules.TAP_ENCLOSE_LICON)
-    if polarity == "p":
-        row = Box(first + diff.x0, diff.y0, last + diff.x1, diff.y1)
-        canvas.rect("nwell", bounds([row, tap_implant]).grown(WELL_MARGIN))
+    row = Box(first + diff.x0, diff.y0, last + diff.x1, diff.y1)
+    bulk, rings = tie_bulk(canvas, polarity, rail_bus, row, ring)
 
     # ports
     canvas.pin("met1", "IN", strip)
     canvas.pin("met2", "OUT", out_bus)
     canvas.pin("met1", "RAIL", rail_bus)
-    canvas.pin("met1", "BULK", tap_metal)
+    canvas.pin("met1", "BULK", bulk)
 
     # netlist
     units = []
@@ -119,4 +122,5 @@ def simple_mirror(polarity, w, l, fingers=1, ratio=1, build="build", magic="magi
     spice = render("simple_mirror.spice.j2", name=name, polarity=polarity, model=model,
                    w=w, l=l, fingers=fingers, ratio=ratio, units=units)
     return Primitive(name=name, canvas=canvas, spice=spice,
-                     ports=["IN", "OUT", "RAIL", "BULK"], devices=len(order))
+                     ports=["IN", "OUT", "RAIL", "BULK"], devices=len(order),
+                     sensitive=["IN", "OUT"], rings=rings)

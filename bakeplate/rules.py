@@ -25,6 +25,10 @@ LAYERS = {
     "met2": (69, 20),
     "met2.label": (69, 5),
     "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -61,6 +65,7 @@ M1_WIDTH = 0.14               # m1.1
 M1_SPACE = 0.14               # m1.2
 M1_ENCLOSE_MCON = 0.03        # m1.4
 M1_ENCLOSE_MCON_END = 0.06    # m1.5
+M1_AREA = 0.083               # m1.6, um2
 
 # via1 and met2
 VIA1_SIZE = 0.15              # via.1a

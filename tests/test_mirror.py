@@ -1,39 +1,17 @@
-import re
-
-import klayout.db as db
 import pytest
+from helpers import check_netlist_matches_layout
 
 from bakeplate import rules
 from bakeplate.mirror import finger_order, simple_mirror
 from bakeplate.sweep import MIRRORS
 
 
-def layout_of(primitive, build):
-    gds, spice = primitive.write(build)
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, spice.read_text()
-
-
-def labels(top):
-    layout = top.layout()
-    found = set()
-    for index in layout.layer_indexes():
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.add(shape.text_string)
-    return found
-
-
-@pytest.mark.parametrize("polarity, w, l, fingers, ratio", MIRRORS + [("p", 0.42, 0.35, 2, 1)])
-def test_netlist_matches_layout(build, polarity, w, l, fingers, ratio):
-    layout, spice = layout_of(simple_mirror(polarity, w, l, fingers, ratio, build=build), build)
-    top = layout.top_cell()
-    header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", spice, re.MULTILINE)
-    assert header.group(1) == top.name
-    assert set(header.group(2).split()) == labels(top)
-    devices = [line for line in spice.splitlines() if line.startswith("X")]
-    assert len(devices) == top.child_instances() == fingers * (ratio + 1) + 2
+@pytest.mark.parametrize("polarity, w, l, fingers, ratio, ring",
+                         MIRRORS + [("p", 0.42, 0.35, 2, 1, False), ("p", 1.0, 0.5, 1, 2, True)])
+def test_netlist_matches_layout(build, polarity, w, l, fingers, ratio, ring):
+    primitive = simple_mirror(polarity, w, l, fingers, ratio, ring=ring, build=build)
+    devices = check_netlist_matches_layout(primitive, build)
+    assert len(devices) == fingers * (ratio + 1) + 2
 
 
 def test_netlist_has_the_mirror_connections(build):

@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from bakeplate.sweep import MIRRORS, cells
+from bakeplate.sweep import CASCODE_BIAS, CASCODES, MIRRORS, RINGS, SWITCHES, cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
@@ -29,3 +29,32 @@ def test_simulation_tolerances_are_tighter_than_defaults():
     options = dict(item.split("=") for item in CONFIG["spice"]["options"].split())
     for name, default in DEFAULTS.items():
         assert float(options[name]) < default, name
+
+
+def test_sweep_covers_cascodes_of_each_polarity():
+    for polarity in ("n", "p"):
+        sizes = [size for size in CASCODES if size[0] == polarity]
+        fingers = [size[3] for size in sizes]
+        ratios = [size[4] for size in sizes]
+        assert len(sizes) >= 3
+        assert min(fingers) == 1 and max(fingers) >= 8
+        assert 1 in ratios and max(ratios) > 1
+        assert any(size[4] == 5 and size[2] >= 0.5 for size in sizes)
+
+
+def test_sweep_covers_switches_and_rings():
+    assert len([size for size in SWITCHES if not size[-1]]) >= 3
+    assert any(size[-1] for size in SWITCHES)
+    assert any(size[-1] for size in MIRRORS + CASCODES)
+    for kind in ("p", "n"):
+        widths = {size[1] for size in RINGS if size[0] == kind}
+        assert len(widths) >= 3
+
+
+def test_every_cascode_has_a_bias_inside_the_supply():
+    for polarity in ("n", "p"):
+        assert 0 < CASCODE_BIAS[polarity] < 1.1
+
+
+def test_cell_names_are_unique():
+    assert len(set(cells())) == len(cells())

@@ -1,0 +1,188 @@
+Design review
+=============
+
+Every finding of "Design review of the PFD and charge pump plan" has a row here,
+with the case that fails without its fix, how much it matters, the fix that the
+design now carries, and the test or run in this repository that covers it. Where
+the part a finding guards is not built yet, the row names the part it waits for,
+and that part's row stays in ``signoff/pending``.
+
+Severity is *high* where the fault would let a block be signed off while a
+binding row of the specification is unmet, *medium* where it would cost a
+release or the CI hour without a wrong sign-off, and *low* where it only
+affects a record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss, 100 C, 1.1 V a pump with a 1.5 ns reset overlap and 0.5 uA of
+       mismatch nets 0.75 fC in a zero-error cycle, so net_ratio at -30 ps is
+       0.5, while the only binding row subtracted Q(0) and read 1.0.
+     - high
+     - deadzone (net_ratio) and deadzone_gain are both binding, each with a
+       maximum of 1.5, in the locked specification table.
+     - Waits for the dead-zone bench (``plan:bench:deadzone``). The two rows
+       are held by the lock check of every ``signoff run``.
+   * - DR2
+     - The kit generator's default guard 1 gives each unit its own tap ring,
+       so a ring segment removed around the pump still leaves every device
+       ringed and the ring check passes.
+     - high
+     - Unit devices are drawn with guard 0, and the ring primitive draws the
+       only rings.
+     - ``tests/test_devices.py::test_unit_device_has_no_ring_of_its_own``;
+       ``tests/test_ringcheck.py::test_removed_segment_fails`` (each side of
+       each kind, around Magic units); the fault ring_gap in
+       ``signoff/primitives.toml``, which the faults check plants on every
+       ringed sweep instance. The block's ring_segment fault waits for the
+       block layout.
+   * - DR3
+     - With only ports labelled, the dummy node and bias nets touch no
+       checked device and pass, and a tap gap bridged by li1 or met1 passes a
+       closure rule that counts metal.
+     - high
+     - Every sensitive net is labelled under its schematic name. The check
+       fails on a listed net with no label or no device, and closes a ring by
+       tap diffusion with its implant (and n-well for the n ring) alone.
+     - ``tests/test_ringcheck.py``: the li1 and met1 bridged gaps, the
+       unlabelled net and the net that touches no device.
+   * - DR4
+     - A bare ring's subcircuit holds no device, and signoff's LVS refuses it,
+       so the sweep could never pass.
+     - medium
+     - Each ring size is signed off around a unit device of its polarity. The
+       bare ring is a building block and not a listed cell.
+     - The ``ring_p_*`` and ``ring_n_*`` cells of ``signoff/primitives.toml``
+       (drc, lvs and pex in ``signoff run``), and
+       ``tests/test_rings.py::test_netlist_matches_layout``.
+   * - DR5
+     - The pump bench held UP with one REF edge and then gave one DIV edge,
+       which set DN and let the reset clear both, so Idn read leakage and the
+       mismatch 200 %.
+     - high
+     - REF sets UP, DIV sets DN and the reset clears both. The bench drives two
+       REF edges, reads Iup, then two DIV edges, reads Idn, and the dead-zone
+       charge is taken from the second cycle.
+     - Waits for the PFD and the pump bench (``plan:schematic:pfd_cp``,
+       ``plan:bench:pump``).
+   * - DR6
+     - With no locked pending list, a met row that later misses can be put
+       back on the project's list, turning FAIL into OPEN.
+     - high
+     - The lock folder holds ``signoff/pending``. The project's copy may only
+       drop or narrow rows or add 'tool:' rows.
+     - The lock check of every ``signoff run`` in CI.
+   * - DR7
+     - A matching loop pulls a shortened DN mirror back and hides it, a pfet at
+       the 0.35 um floor cannot be shortened, and Magic raises a short length
+       with only a warning.
+     - medium
+     - The patch halves L of the nfet that sets the 10 uA branch into the pfet
+       diode, drawn at 0.5 um or more. The build fails when Magic reports a
+       changed parameter.
+     - ``tests/test_devices.py::test_magic_raising_a_length_is_an_error`` and
+       ``test_failed_magic_run_leaves_no_gds[magic_changes_width.sh]``. The
+       fault itself waits for the block layout (``plan:fault:mirror_length``).
+   * - DR8
+     - The PFD already holds UP and DN high through its own gates for longer
+       than the switches need, so one reset gate may still meet the rows, and
+       an odd cut inverts the reset.
+     - medium
+     - The cut keeps the reset's polarity, the ratio divides by the larger of
+       45 uA and the measured Icp, and the reset-overlap study records both
+       overlaps. A catch that fails stays listed as a miss.
+     - Waits for the PFD and the study (``plan:study:reset_overlap``,
+       ``plan:fault:reset_one_gate``).
+   * - DR9
+     - The grid source was an ideal 1.2 V, so the 1.1 V and 1.3 V points ran
+       at 1.2 V, and a 20 uV step reads as a unit error against a 1 mV limit.
+     - high
+     - The grid source is {vdd}, and the lock and rail benches list step_mv
+       under as_printed. The step measure has known answers near 20 uV and
+       just past 1 mV.
+     - Waits for the lock and rail benches (``plan:bench:lock``,
+       ``plan:bench:rail``).
+   * - DR10
+     - 36 rail runs with the grid ringing most of every counter period take
+       45 to 60 minutes of a 2-core hour.
+     - medium
+     - A 65.0625 MHz counter clock meets four alignments in one five-cycle
+       run, the CI form injects current only near the REF edges, and each
+       bench's seconds are recorded.
+     - Waits for the rail bench. The run times recorded so far are in the
+       primitive library's design notes.
+   * - DR11
+     - At ss, -40 C, 1.1 V a complementary lvt input pair has a band near 0.4
+       to 0.55 V where neither half conducts.
+     - high
+     - Replaced by the fix of DR17.
+     - Waits for the pump amplifiers and the operating-point check
+       (``plan:check:operating_point``).
+   * - DR12
+     - Default tolerances allow 4 fC over a 4 us integral against a 1.5 fC
+       signal, and 0.6 mV on 0.6 V against a 1 mV limit.
+     - high
+     - Tighter [spice] options in every configuration, and one tt run with
+       every tolerance ten times tighter that must agree within 0.05 in each
+       charge ratio and 0.05 mV in each step.
+     - ``tests/test_sweep.py::test_simulation_tolerances_are_tighter_than_defaults``.
+       The tolerance study waits for the block benches
+       (``plan:study:convergence``).
+   * - DR13
+     - With CPOUT at VDD the UP replica carries almost nothing, so the loop
+       trims the DN sink off and the synthesizer never pulls back from the
+       rail.
+     - high
+     - The DN sink has a fixed part of at least 40 uA and a trimmed part of at
+       most 20 uA, and the recovery row needs 25 uA pulling back from each
+       rail.
+     - Waits for the matching loop and the recovery bench
+       (``plan:schematic:pfd_cp``, ``plan:bench:recovery``,
+       ``pfd_cp:spec:recovery``).
+   * - DR14
+     - The budget points 0.35, 0.6 and 0.85 V all pass while neither input
+       pair conducts at 0.5 V.
+     - high
+     - Replaced by the fix of DR17. The full pump bench still runs at the ss,
+       -40 C, 1.1 V crossing.
+     - Waits for the crossing runs (``plan:study:crossings``).
+   * - DR15
+     - A charge window ending 200 ns after the reset counts 0.2 fC of a 1 nA
+       idle current, so net_ratio reads 0.87 where the whole period gives
+       -1.7.
+     - high
+     - Q is integrated over one whole reference period. The known-answer test
+       includes a 1 nA idle current and expects the full 4 fC.
+     - Waits for the dead-zone bench (``plan:bench:deadzone``).
+   * - DR16
+     - With one shared dummy node, the UP charge of a -30 ps error sits on the
+       dummy and switch nodes and returns to CPOUT, so both ratios read 0.40.
+     - high
+     - The dummy node holds at least 30 times the larger switch node's
+       capacitance, or UP and DN each get a dummy node and driver. The sizing
+       code computes both capacitances.
+     - Waits for the sizing code and the dead-zone bench
+       (``plan:sizing:pfd_cp``, ``plan:bench:deadzone``).
+   * - DR17
+     - Diode-connected lvt devices need 1.33 V together at ss, -40 C, so points
+       at 0.45, 0.5 and 0.55 V fail every run, while a narrower band can fall
+       between 50 mV points.
+     - high
+     - The sizing states each amplifier's relied-on CPOUT range, and the
+       operating-point check finds band edges in 5 mV steps at every locked
+       corner and supply. Outside the range the amplifier settles safely.
+     - Waits for the operating-point check (``plan:check:operating_point``).
+   * - DR18
+     - At ss, 100 C, 1.1 V with Icp of 47 uA and Q0 of -0.44 fC, inside a
+       fixed 0.45 fC budget, net_ratio is 0.69.
+     - high
+     - The budget is abs(Q0) <= (g - 0.70) x 45 uA x 30 ps with g the smaller
+       measured small-error gain.
+     - Waits for the sizing code (``plan:sizing:pfd_cp``).

@@ -7,9 +7,19 @@ each primitive is a function of its sizes that returns a layout cell, drawn from
 Magic's sky130 device generators and wired with klayout.db, together with the
 SPICE subcircuit of the same sizes.
 
-The library holds the simple current mirror, nfet and pfet, so far. Its signed-off
-sweep is listed in `bakeplate/sweep.py` and in `signoff/primitives.toml`, and the
-mirror testbench is `benches/mirror.sp.j2`.
+The library holds the simple and the wide-swing cascode current mirror (nfet and
+pfet), the complementary switch pair, and the p-tap and n-tap guard rings, which
+every primitive can be drawn inside. Its signed-off sweep is listed in
+`bakeplate/sweep.py` and in `signoff/primitives.toml`, and the mirror testbench
+is `benches/mirror.sp.j2`. Design notes and figures are in `doc/primitives.md`.
+
+The guard-ring check is our own, because extraction cannot show a missing ring:
+
+    python3 -m bakeplate.ringcheck build/gds/CELL.gds --nets IN,OUT
+
+It passes each device on a listed net only when a closed tap ring of its kind
+encloses it, and ends with `RING PASS` or `RING FAIL`. `make rings` runs it on
+every ringed instance of the sweep.
 
 ## Tools
 
@@ -19,8 +29,8 @@ The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
 
 ## Commands
 
-    make        # build every layout and netlist, then signoff run on each configuration
-    make test   # unit tests, then the signoff runs (CI runs this)
+    make        # install the Python packages, build every layout and netlist, then signoff run
+    make test   # the same set-up, the unit tests and the ring check, then signoff run (CI runs this)
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`,
@@ -30,8 +40,8 @@ which CI prints at the end of every run.
 
 | Path | Holds |
 |---|---|
-| bakeplate/ | primitives, rule values, unit-device generation, sweep |
+| bakeplate/ | primitives, rule values, unit-device generation, the ring check, sweep |
 | benches/ | ngspice testbenches |
 | signoff/ | configurations, the locked limits and the open items |
-| docs/ | design notes and the design-review table |
-| tests/ | pytest; tests/cases holds inputs written for the tests |
+| doc/ | design notes, datasheets and the design-review table |
+| tests/ | pytest; tests/cases holds inputs written for the tests, tests/faults the planted faults |
