@@ -36,7 +36,7 @@ def read_figures(text, name):
 
 def run_ngspice(deck, folder, timeout=300):
     """Run one deck in batch mode on one thread, in its own folder, and return its output."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)

@@ -16,9 +16,10 @@ JUMPER = 2 * (rules.VIA1_SIZE / 2 + rules.M2_ENCLOSE_VIA1)
 UNIT_LAYERS = ["diff", "poly", "licon", "li1", "mcon", "met1", "npc"]
 
 
-def cascode_name(polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring=False):
+def cascode_name(polarity, w, l, fingers, ratio, cascode_w, cascode_l, units=1, ring=False):
     size = f"w{w:.2f}_l{l:.2f}_cw{cascode_w:.2f}_cl{cascode_l:.2f}".replace(".", "p")
-    return f"cascode_{polarity}_{size}_f{fingers}_r{ratio}" + ("_ring" if ring else "")
+    split = f"_u{units}" if units > 1 else ""
+    return f"cascode_{polarity}_{size}_f{fingers}{split}_r{ratio}" + ("_ring" if ring else "")
 
 
 def column_nets(order):
@@ -34,11 +35,12 @@ def column_nets(order):
     return units
 
 
-def cascode_netlist(polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring=False):
-    name = cascode_name(polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring)
+def cascode_netlist(polarity, w, l, fingers, ratio, cascode_w, cascode_l, units=1, ring=False):
+    name = cascode_name(polarity, w, l, fingers, ratio, cascode_w, cascode_l, units, ring)
     return render("cascode_mirror.spice.j2", name=name, polarity=polarity, model=MODEL[polarity],
                   w=w, l=l, cascode_w=cascode_w, cascode_l=cascode_l, fingers=fingers,
-                  ratio=ratio, units=column_nets(finger_order(fingers, ratio)))
+                  ratio=ratio, split=units,
+                  units=column_nets(finger_order(fingers * units, ratio)))
 
 
 def jumper(canvas, x0, y0, x1, y1):
@@ -51,19 +53,23 @@ def jumper(canvas, x0, y0, x1, y1):
 
 
 def cascode_mirror(polarity, w, l, fingers=1, ratio=1, cascode_w=None, cascode_l=None,
-                   ring=False, build="build", magic="magic"):
+                   units=1, ring=False, build="build", magic="magic"):
+    """A finger is `units` unit devices side by side in each row, so a wide device stays
+    short enough for the latch-up tap distance."""
     check_mirror(polarity, fingers, ratio)
+    if int(units) != units or units < 1:
+        raise ValueError(f"units must be a whole number of 1 or more, not {units}")
     cascode_w = w if cascode_w is None else cascode_w
     cascode_l = l if cascode_l is None else cascode_l
     model = MODEL[polarity]
-    name = cascode_name(polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring)
+    name = cascode_name(polarity, w, l, fingers, ratio, cascode_w, cascode_l, units, ring)
     canvas = Canvas(name)
     lower = canvas.device(unit_device(model, w, l, 1, build=build, magic=magic))
     upper = canvas.device(unit_device(model, cascode_w, cascode_l, 1, build=build, magic=magic))
     diff, source, drain, gate = canvas.terminals(lower)
     cascode_diff, cascode_drain, cascode_source, cascode_gate = canvas.terminals(upper)
     pitch = rules.snap(max(diff.width, cascode_diff.width) + rules.DIFFTAP_SPACE)
-    order = finger_order(fingers, ratio)
+    order = finger_order(fingers * units, ratio)
 
     # mirror row at y = 0, cascode row above it
     lift = rules.snap(canvas.extent(lower, UNIT_LAYERS).y1 + ROW_GAP
@@ -127,10 +133,21 @@ def cascode_mirror(polarity, w, l, fingers=1, ratio=1, cascode_w=None, cascode_l
         canvas.rect(layer, Box(first + min(own.x0, top.x0), own.y0,
                                last + max(own.x1, top.x1), top.y1))
 
-    # substrate or well tap
+    # substrate or well taps, under the mirror row and over the output bus
     rows = Box(first + min(diff.x0, cascode_diff.x0), diff.y0,
                last + max(diff.x1, cascode_diff.x1), cascode_diff.y1 + lift)
+    if not ring:
+        kind = "p" if polarity == "n" else "n"
+        top_metal, top_implant = canvas.tap_strip(kind, rail_bus.x0, rail_bus.x1,
+                                                  out_bus.y1 + BUS_GAP)
+        rows = bounds([rows, top_implant])
     bulk, rings = tie_bulk(canvas, polarity, rail_bus, rows, ring)
+    if not ring:
+        bar = Box(bulk.x0 - 2 * BUS_GAP, bulk.y0, bulk.x0 - BUS_GAP, top_metal.y1)
+        canvas.rect("met1", bar)
+        for strip_metal in (bulk, top_metal):
+            canvas.rect("met1", Box(bar.x0, strip_metal.y0, strip_metal.x0 + OVERLAP,
+                                    strip_metal.y1))
 
     # ports
     canvas.pin("met1", "IN", strip)
@@ -139,7 +156,7 @@ def cascode_mirror(polarity, w, l, fingers=1, ratio=1, cascode_w=None, cascode_l
     canvas.pin("met1", "RAIL", rail_bus)
     canvas.pin("met1", "BULK", bulk)
 
-    spice = cascode_netlist(polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring)
+    spice = cascode_netlist(polarity, w, l, fingers, ratio, cascode_w, cascode_l, units, ring)
     return Primitive(name=name, canvas=canvas, spice=spice,
                      ports=["IN", "OUT", "CASC", "RAIL", "BULK"], devices=2 * len(order),
                      sensitive=["IN", "OUT", "CASC"], rings=rings)

@@ -20,20 +20,22 @@ MIRRORS = [
     ("n", 1.0, 0.5, 2, 1, True),
 ]
 
-# polarity, W, L, input fingers, ratio, cascode W, cascode L, ring
+# polarity, unit W, L, input fingers, ratio, cascode unit W, L, units a finger, ring
 CASCODES = [
-    ("n", 1.0, 0.5, 1, 1, 1.0, 0.5, False),
-    ("n", 2.0, 1.0, 1, 5, 2.0, 0.5, False),
-    ("n", 2.0, 1.0, 8, 1, 2.0, 0.5, False),
-    ("p", 1.0, 0.5, 1, 1, 1.0, 0.5, False),
-    ("p", 2.0, 1.0, 1, 5, 2.0, 0.5, False),
-    ("p", 2.0, 1.0, 8, 1, 2.0, 0.5, False),
-    ("n", 2.0, 1.0, 1, 5, 2.0, 0.5, True),
-    ("p", 2.0, 1.0, 1, 5, 2.0, 0.5, True),
+    ("n", 4.0, 0.5, 1, 1, 4.0, 0.5, 1, False),
+    ("n", 8.0, 1.0, 1, 5, 8.0, 0.5, 1, False),
+    ("n", 4.0, 1.0, 8, 1, 8.0, 0.5, 1, False),
+    ("p", 8.0, 2.0, 1, 1, 8.0, 1.0, 4, False),
+    ("p", 8.0, 2.0, 1, 5, 8.0, 1.0, 4, False),
+    ("p", 8.0, 2.0, 8, 1, 8.0, 1.0, 4, False),
+    ("n", 8.0, 1.0, 1, 5, 8.0, 0.5, 1, True),
+    ("p", 8.0, 2.0, 1, 1, 8.0, 1.0, 4, True),
 ]
 
-# cascode gate bias in the mirror bench, volts from the mirror's own rail
-CASCODE_BIAS = {"n": 0.7, "p": 0.8}
+# Cascode gate bias in the mirror bench, in volts from the mirror's own rail. Both sit
+# in the middle of the window where every cascode of the sweep meets its flatness row
+# at all nine corner and supply points (doc/primitives.md).
+CASCODE_BIAS = {"n": 0.85, "p": 0.85}
 
 # nfet W, L, fingers, pfet W over nfet W, ring
 SWITCHES = [

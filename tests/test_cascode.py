@@ -11,13 +11,13 @@ def devices_of(spice):
             if row and row[0].startswith("X")}
 
 
-@pytest.mark.parametrize("size", CASCODES + [("p", 0.42, 0.35, 2, 3, 1.0, 0.35, True)])
+@pytest.mark.parametrize("size", CASCODES + [("p", 0.42, 0.35, 2, 3, 1.0, 0.35, 2, True)])
 def test_netlist_matches_layout(build, size):
-    polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring = size
-    primitive = cascode_mirror(polarity, w, l, fingers, ratio, cascode_w, cascode_l, ring=ring,
-                               build=build)
+    polarity, w, l, fingers, ratio, cascode_w, cascode_l, units, ring = size
+    primitive = cascode_mirror(polarity, w, l, fingers, ratio, cascode_w, cascode_l, units,
+                               ring=ring, build=build)
     devices = check_netlist_matches_layout(primitive, build)
-    assert len(devices) == 2 * (fingers * (ratio + 1) + 2)
+    assert len(devices) == 2 * (fingers * units * (ratio + 1) + 2)
     assert len(primitive.rings) == (1 if ring else 0)
 
 
@@ -43,12 +43,20 @@ def test_cascode_sizes_are_its_own(build):
     assert all("L=0.5 W=1.0" in line for line in devices if line.startswith("XC"))
 
 
-@pytest.mark.parametrize("polarity, fingers, ratio", [
-    ("x", 1, 1), ("n", 1, 0), ("n", 1, 1.5), ("n", 0, 1), ("p", 2.5, 1),
+@pytest.mark.parametrize("polarity, fingers, ratio, units", [
+    ("x", 1, 1, 1), ("n", 1, 0, 1), ("n", 1, 1.5, 1), ("n", 0, 1, 1), ("p", 2.5, 1, 1),
+    ("n", 1, 1, 0), ("n", 1, 1, 1.5),
 ])
-def test_bad_mirror_parameters(build, polarity, fingers, ratio):
+def test_bad_mirror_parameters(build, polarity, fingers, ratio, units):
     with pytest.raises(ValueError):
-        cascode_mirror(polarity, 1.0, 0.5, fingers, ratio, build=build)
+        cascode_mirror(polarity, 1.0, 0.5, fingers, ratio, units=units, build=build)
+
+
+def test_units_of_a_finger_sit_side_by_side(build):
+    devices = devices_of(cascode_mirror("n", 1.0, 0.5, 1, 1, units=2, build=build).spice)
+    roles = [name[2] for name in sorted((name for name in devices if name.startswith("XM")),
+                                         key=lambda name: int(name[3:]))]
+    assert "".join(roles) == "DOIOID"
 
 
 def test_pfet_cascode_under_the_least_length_is_refused(build):

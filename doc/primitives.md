@@ -39,6 +39,96 @@ is kept apart from RAIL so that the block above can choose.
 The netlist comes from `bakeplate/templates/simple_mirror.spice.j2`, filled from
 the same finger order as the layout, so the two list the same devices.
 
+## Wide-swing cascode mirror
+
+`bakeplate.cascode.cascode_mirror(polarity, w, l, fingers, ratio, cascode_w,
+cascode_l, ring)` stacks a cascode unit on every mirror unit. The mirror row sits
+at the bottom and the cascode row above it, with the same finger order in both
+rows (for example `D O O O I O O D` for 1:5), so each input and output column is
+one mirror device and its own cascode. The mirror gates are tied to the input
+cascode's drain (IN), and both cascode gates come in on CASC, which is the
+low-voltage form: with CASC one overdrive above the mirror's gate-source voltage,
+the mirror devices sit just in saturation and the output swings to within about
+two overdrives of the rail.
+
+| Port | Net |
+|---|---|
+| IN | mirror gate strip (met1), tied to the input cascode drains |
+| OUT | output cascode drains (met2 bus over the cascode row) |
+| CASC | cascode gate strip (met1) |
+| RAIL | mirror sources and every dummy terminal (met1 bus under the mirror row) |
+| BULK | tap strip or ring (met1) |
+
+The unit's gate contact sits on top and its met1 columns cannot pass it at the
+least met1 spacing, so each mirror drain reaches its cascode source over the IN
+strip on a met2 jumper with a via1 at each end. The input cascode drains drop on
+met1 into the IN strip, and the output cascode drains rise on met2 over the CASC
+strip to the OUT bus. The middle node of each column is its own net (X1, X2, and
+so on) in the netlist as in the layout. Dummies at both ends of both rows have
+every terminal on RAIL. One implant and one lvtn box cover both rows. A pfet
+mirror's n-well covers both rows, the units' own wells and the tap.
+
+## Complementary switch pair
+
+`bakeplate.switch.switch_pair(w, l, fingers, ratio, ring)` puts `fingers` nfet
+units and `fingers` pfet units of W = ratio x w in one row, the nfets on the
+left and the pfets on the right in their n-well, 0.54 um from the nearest n
+diffusion. Both share L, which is 0.35 um or more because of the pfet. EN is a
+met1 strip over the nfet gates and ENB one over the pfet gates. A and B are met2
+buses under the row: every unit's left column drops to a via1 on A and its right
+column, under A, to a via1 on B. A p-tap strip under the nfets is VSS and an
+n-tap strip under the pfets is VDD.
+
+| Port | Net |
+|---|---|
+| A, B | the two switched terminals (met2) |
+| EN | nfet gates (met1) |
+| ENB | pfet gates (met1) |
+| VDD | n-tap, pfet bodies (met1) |
+| VSS | p-tap, nfet bodies (met1) |
+
+## Guard rings
+
+`bakeplate.rings.draw_ring(canvas, kind, hole, width)` draws a closed ring of tap
+diffusion around a box: a p-tap ring with psdm (kind p, for nfets) or an n-tap
+ring with nsdm over an n-well that also covers the whole hole (kind n, for
+pfets). The ring is four side rectangles of tap, each carrying li1 and met1 over
+its whole width and one row of licon and mcon along its middle, and an implant
+loop 0.125 um beyond the tap on both edges. The least width is 0.41 um, one
+licon with its tap enclosure on both sides. `ring_around` grows a content box by
+0.3 um for the hole, which clears tap to diffusion (0.27 um) and leaves a gap
+between the ring's implant and the devices'.
+
+Every primitive takes `ring=True`, which draws its own ring around everything it
+holds in place of its tap strip, with BULK (or VSS and VDD for the switch pair,
+which gets one ring of each kind) labelled on the ring's bottom side. The
+primitive records its sensitive nets (IN and OUT of a mirror, CASC too for a
+cascode, A and B of a switch) and its rings.
+
+A bare ring has no device, and signoff's LVS refuses a cell whose schematic holds
+none, so each ring size is signed off around one unit device of its polarity
+(`ringed_device`, ports D, G, S and BULK).
+
+## Ring check
+
+`python3 -m bakeplate.ringcheck CELL.gds --nets NET,...` reads the layout with
+klayout.db, flattens it, and extracts nfets and pfets and their nets with the
+kit's connectivity from poly and diffusion up to met3. Each listed net is found
+from its label in the top cell. Every device with a gate, source or drain on a
+listed net must lie, diffusion and all, inside a hole of one merged ring of its
+kind, and a ring is only the tap diffusion with its implant (and the n-well for
+an n ring), so li1 or met1 across a gap does not close it, nor do two tap pieces
+that touch at a corner. The check also fails on a listed net with no label or no
+device, on poly over diffusion that is neither an nfet nor a pfet, and on a
+missing or unreadable file. It prints a line for each device and ends with
+`RING PASS` or `RING FAIL`. `make rings` runs it on every ringed instance that
+the sweep lists in `build/rings.txt`, and `make test` runs `make rings`.
+
+The fault ring_gap (`tests/faults/ring_gap.patch`) removes the tap of one side
+of every ring that `draw_ring` draws, leaving its li1 and met1 in place. The
+faults check of `signoff run signoff/primitives.toml` plants it, rebuilds the
+views and expects `make rings` to print RING FAIL.
+
 ## Sweep and results
 
 The mirror testbench feeds 10 uA into each input finger and holds every output
