@@ -2,6 +2,8 @@
 * Generated from benches/mirror.sp.j2 by bakeplate.sweep. Each input finger takes 10 uA and each
 * output drain is held at its own input's drain voltage. Each cascode mirror is placed twice more,
 * with its output 0.4 V and 0.8 V from its rail, and its cascode gate is held at its bias from that rail.
+* An input that would leave the rails to carry its current is clamped there through 1 kohm,
+* so a mirror that cannot take its input reads short of its current instead of exact.
 Vdd vdd 0 {vdd}
 {% for m in mirrors %}
 {% set index = loop.index -%}
@@ -15,9 +17,11 @@ Vdd vdd 0 {vdd}
 {% endif -%}
 {% if m.polarity == "n" -%}
 Iin{{ index }} vdd in{{ index }} {{ current }}u
+Bclamp{{ index }} in{{ index }} vdd I = max(v(in{{ index }}) - v(vdd), 0) / 1k
 X{{ index }} in{{ index }} out{{ index }} {{ casc }}0 0 {{ m.name }}
 {% else -%}
 Iin{{ index }} in{{ index }} 0 {{ current }}u
+Bclamp{{ index }} 0 in{{ index }} I = max(-v(in{{ index }}), 0) / 1k
 X{{ index }} in{{ index }} out{{ index }} {{ casc }}vdd vdd {{ m.name }}
 {% endif -%}
 Eh{{ index }} hold{{ index }} 0 in{{ index }} 0 1
@@ -31,10 +35,12 @@ Vc{{ index }} vdd casc{{ index }} {{ m.bias }}
 {% for swing, drain in (("low", 0.4), ("high", 0.8)) -%}
 {% if m.polarity == "n" -%}
 Iin{{ index }}_{{ swing }} vdd in{{ index }}_{{ swing }} {{ current }}u
+Bclamp{{ index }}_{{ swing }} in{{ index }}_{{ swing }} vdd I = max(v(in{{ index }}_{{ swing }}) - v(vdd), 0) / 1k
 X{{ index }}_{{ swing }} in{{ index }}_{{ swing }} out{{ index }}_{{ swing }} casc{{ index }} 0 0 {{ m.name }}
 V{{ swing }}{{ index }} out{{ index }}_{{ swing }} 0 {{ drain }}
 {% else -%}
 Iin{{ index }}_{{ swing }} in{{ index }}_{{ swing }} 0 {{ current }}u
+Bclamp{{ index }}_{{ swing }} 0 in{{ index }}_{{ swing }} I = max(-v(in{{ index }}_{{ swing }}), 0) / 1k
 X{{ index }}_{{ swing }} in{{ index }}_{{ swing }} out{{ index }}_{{ swing }} casc{{ index }} vdd vdd {{ m.name }}
 V{{ swing }}{{ index }} vdd out{{ index }}_{{ swing }} {{ drain }}
 {% endif -%}

@@ -10,8 +10,8 @@ CASES = Path(__file__).parent / "cases"
 IDEAL = "\n".join((CASES / name).read_text()
                   for name in ("ideal_mirrors.spice", "ideal_cascodes.spice"))
 
-# the ideal input is 50 kohm, so its drain sits 0.5 V from the rail per 10 uA
-INPUT_RESISTANCE = 50e3
+# the ideal input is 10 kohm, so its drain sits 0.1 V from the rail per 10 uA
+INPUT_RESISTANCE = 10e3
 
 
 def simple(cell, polarity, fingers, ratio, gain):
@@ -58,7 +58,7 @@ def hand_change(gain, current, conductance):
 
 
 def hand_ratio_error(ratio, gain, current, conductance):
-    """The output is held at the input drain, Iin x 50 kohm from the rail."""
+    """The output is held at the input drain, Iin x 10 kohm from the rail."""
     output = gain * current + conductance * current * INPUT_RESISTANCE
     return abs(output / (ratio * current) - 1) * 100
 
@@ -92,6 +92,12 @@ def test_exact_mirror_reads_zero(tmp_path):
 def test_just_past_the_limit(tmp_path):
     errors = ratio_errors(tmp_path, [("ideal_n", "n", 1, 5, 5 * 1.021), ("ideal_p", "p", 1, 5, 5 * 0.979)])
     assert all(2.0 < error < 2.2 for error in errors)
+
+
+def test_mirror_that_cannot_take_its_input_reads_far_off(tmp_path):
+    # Without the clamp the input would sit at 2 V and the output copy it exactly.
+    errors = ratio_errors(tmp_path, [("ideal_n_starved", "n", 1, 1, 1), ("ideal_p_starved", "p", 1, 1, 1)])
+    assert all(error > 30 for error in errors)
 
 
 def test_swapped_input_and_output_reads_far_off(tmp_path):
