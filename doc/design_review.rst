@@ -51,8 +51,9 @@ affects a record.
      - Every sensitive net is labelled under its schematic name. The check
        fails on a listed net with no label or no device, and closes a ring by
        tap diffusion with its implant (and n-well for the n ring) alone.
-     - ``tests/test_ringcheck.py``: the li1 and met1 bridged gaps, the
-       unlabelled net and the net that touches no device.
+     - ``tests/test_ringcheck.py``: ``test_gap_bridged_by_metal_fails`` (li1
+       and met1, both kinds), ``test_unlabelled_net_fails`` and
+       ``test_net_on_no_device_fails``.
    * - DR4
      - A bare ring's subcircuit holds no device, and signoff's LVS refuses it,
        so the sweep could never pass.

@@ -1,6 +1,8 @@
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from bakeplate.sweep import CASCODE_BIAS, CASCODES, MIRRORS, RINGS, SWITCHES, cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,9 +16,10 @@ def test_configuration_lists_the_sweep():
     assert CONFIG["library"]["cells"] == cells()
 
 
-def test_sweep_covers_sizes_of_each_polarity():
+@pytest.mark.parametrize("sweep", [MIRRORS, CASCODES], ids=["simple", "cascode"])
+def test_sweep_covers_sizes_of_each_polarity(sweep):
     for polarity in ("n", "p"):
-        sizes = [size for size in MIRRORS if size[0] == polarity]
+        sizes = [size for size in sweep if size[0] == polarity]
         fingers = [size[3] for size in sizes]
         ratios = [size[4] for size in sizes]
         assert len(sizes) >= 3
@@ -29,17 +32,6 @@ def test_simulation_tolerances_are_tighter_than_defaults():
     options = dict(item.split("=") for item in CONFIG["spice"]["options"].split())
     for name, default in DEFAULTS.items():
         assert float(options[name]) < default, name
-
-
-def test_sweep_covers_cascodes_of_each_polarity():
-    for polarity in ("n", "p"):
-        sizes = [size for size in CASCODES if size[0] == polarity]
-        fingers = [size[3] for size in sizes]
-        ratios = [size[4] for size in sizes]
-        assert len(sizes) >= 3
-        assert min(fingers) == 1 and max(fingers) >= 8
-        assert 1 in ratios and max(ratios) > 1
-        assert any(size[4] == 5 and size[2] >= 0.5 for size in sizes)
 
 
 def test_sweep_covers_switches_and_rings():

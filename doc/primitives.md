@@ -42,14 +42,19 @@ the same finger order as the layout, so the two list the same devices.
 ## Wide-swing cascode mirror
 
 `bakeplate.cascode.cascode_mirror(polarity, w, l, fingers, ratio, cascode_w,
-cascode_l, ring)` stacks a cascode unit on every mirror unit. The mirror row sits
-at the bottom and the cascode row above it, with the same finger order in both
-rows (for example `D O O O I O O D` for 1:5), so each input and output column is
-one mirror device and its own cascode. The mirror gates are tied to the input
-cascode's drain (IN), and both cascode gates come in on CASC, which is the
+cascode_l, units, ring)` stacks a cascode unit on every mirror unit. The mirror
+row sits at the bottom and the cascode row above it, with the same finger order
+in both rows (for example `D O O O I O O D` for 1:5), so each input and output
+column is one mirror device and its own cascode. The mirror gates are tied to the
+input cascode's drain (IN), and both cascode gates come in on CASC, which is the
 low-voltage form: with CASC one overdrive above the mirror's gate-source voltage,
 the mirror devices sit just in saturation and the output swings to within about
-two overdrives of the rail.
+two saturation voltages of the rail.
+
+A finger can be made of several units side by side (`units`), all wired alike,
+so a wide device is drawn as short units. The kit's latch-up rules want every
+diffusion within 15 um of a tap, and a single 32 um pfet unit breaks them in its
+middle however the taps are placed around the array.
 
 | Port | Net |
 |---|---|
@@ -57,7 +62,7 @@ two overdrives of the rail.
 | OUT | output cascode drains (met2 bus over the cascode row) |
 | CASC | cascode gate strip (met1) |
 | RAIL | mirror sources and every dummy terminal (met1 bus under the mirror row) |
-| BULK | tap strip or ring (met1) |
+| BULK | tap strips or ring (met1) |
 
 The unit's gate contact sits on top and its met1 columns cannot pass it at the
 least met1 spacing, so each mirror drain reaches its cascode source over the IN
@@ -65,8 +70,11 @@ strip on a met2 jumper with a via1 at each end. The input cascode drains drop on
 met1 into the IN strip, and the output cascode drains rise on met2 over the CASC
 strip to the OUT bus. The middle node of each column is its own net (X1, X2, and
 so on) in the netlist as in the layout. Dummies at both ends of both rows have
-every terminal on RAIL. One implant and one lvtn box cover both rows. A pfet
-mirror's n-well covers both rows, the units' own wells and the tap.
+every terminal on RAIL. One implant and one lvtn box cover both rows. Without a
+ring there is a tap strip under the rail bus and another over the output bus,
+joined by a met1 bar at the left end, so the cascode row has a tap as near as the
+mirror row. A pfet mirror's n-well covers both rows, the units' own wells and
+both taps.
 
 ## Complementary switch pair
 
@@ -164,6 +172,88 @@ The same run with capacitance only (`parasitics = "c"`, commit e390a58) gave a w
 6.5e-11 %, the solver's floor, because the extracted devices are identical and
 nothing else differs between input and output.
 
+## Cascode, switch and ring sweep
+
+The mirror testbench runs each cascode mirror three times in one operating
+point: with its output held at its input drain voltage for `ratio_error_pct`,
+and with its output 0.4 V and 0.8 V from its rail for `cascode_change_pct`.
+CASC comes from an ideal source at a fixed voltage from the mirror's own rail
+(`CASCODE_BIAS` in `bakeplate/sweep.py`, 0.85 V for both polarities). An input
+that would have to leave the rails to carry its 10 uA is clamped at the rail
+through 1 kohm, so a mirror that cannot take its input reads short of its current
+rather than exact. The deck starts its operating point from gmin stepping,
+because from a plain Newton start a pfet cascode's input settled on false
+solutions tens of volts below ground.
+
+The sizes took three attempts.
+
+1. Units of W/L = 1/0.5 and 2/1 with cascodes of the same width at L = 0.5 um,
+   10 uA a unit, run on the schematic with the kit's combined models outside
+   signoff, CASC swept in 25 mV steps over 0.7 to 1.5 V at all nine points. The
+   nfet mirrors of 2/1 reached 0.93 % at best (CASC 0.975 V, ss), those of 1/0.5
+   2.98 %, and every pfet mirror read 9.2 % or more at every CASC. Not met. At
+   W/L = 2 the overdrive at 10 uA is near 0.2 V for the nfet and more for the
+   pfet, so with the drain only 0.4 V from the rail one device of the stack is
+   always out of saturation.
+2. Single units of nfet 4/0.5 and 8/1 with cascodes 4/0.5 and 8/0.5, and pfet
+   mirrors up to 32/2 with cascodes of 32/1 and 64/1, run the same way. The
+   flatness row was met in schematic at CASC 0.85 V (nfet 0.30 %, pfet 0.43 to
+   0.56 %, worst at ss), but `signoff run signoff/primitives.toml --only
+   drc,lvs,pex,spec` on the work tree failed DRC on four cells: diffusion more
+   than 15 um from a tap (LU.2, LU.3) in the tall units, and one n-well without a
+   metal-connected tap (nwell.4). Not met.
+3. The same nfet sizes, and pfet fingers of four 8/2 units over four 8/1
+   cascode units, with tap strips over and under the rows. Met.
+
+Third attempt, `signoff run signoff/primitives.toml` inside `.ci/run` on a fresh
+clone of commit e97fc00: drc, lvs and pex clean for all 25 cells, mirror_ratio
+and cascode_flatness met at all nine corner and supply points, the faults check
+passing with ring_gap caught, and SIGNOFF OPEN with only pair_imbalance and
+gate_logic open. The figures below are from that run's logs. The same run at
+commit d156ce6, which added the input clamp, and on two cores, gave every figure
+equal to seven digits, so the clamp carries no current in any sweep instance.
+
+| Cell | Area (um2) | Worst ratio error (%) | Where | Worst cascode change (%) | Where |
+|---|---|---|---|---|---|
+| mirror_n_w0p42_l0p15_f1_r1 | 13.2 | 0.0005 | ss 1.3 V | | |
+| mirror_n_w1p00_l0p50_f1_r5 | 42.0 | 0.0127 | ff 1.2 V | | |
+| mirror_n_w2p00_l1p00_f8_r1 | 162.9 | 0.0058 | ff 1.2 V | | |
+| mirror_p_w0p42_l0p35_f1_r1 | 20.8 | 0.0012 | ff 1.3 V | | |
+| mirror_p_w2p00_l0p50_f1_r5 | 61.5 | 0.0093 | ff 1.1 V | | |
+| mirror_p_w2p00_l1p00_f8_r1 | 181.7 | 0.0028 | ff 1.3 V | | |
+| mirror_n_w1p00_l0p50_f2_r1_ring | 46.1 | 0.0036 | ff 1.2 V | | |
+| cascode_n_w4p00_l0p50_cw4p00_cl0p50_f1_r1 | 73.1 | 0.0016 | ff 1.1 V | 0.302 | ss 1.3 V |
+| cascode_n_w8p00_l1p00_cw8p00_cl0p50_f1_r5 | 312.9 | 0.0305 | ff 1.2 V | 0.209 | ss 1.2 V |
+| cascode_n_w4p00_l1p00_cw8p00_cl0p50_f8_r1 | 558.1 | 0.0043 | ff 1.3 V | 0.257 | ss 1.1 V |
+| cascode_p_w8p00_l2p00_cw8p00_cl1p00_f1_u4_r1 | 628.1 | 0.0012 | ff 1.3 V | 0.571 | ss 1.3 V |
+| cascode_p_w8p00_l2p00_cw8p00_cl1p00_f1_u4_r5 | 1605.7 | 0.0075 | ff 1.2 V | 0.573 | ss 1.2 V |
+| cascode_p_w8p00_l2p00_cw8p00_cl1p00_f8_u4_r1 | 4049.9 | 0.0015 | ff 1.3 V | 0.578 | ss 1.2 V |
+| cascode_n_w8p00_l1p00_cw8p00_cl0p50_f1_r5_ring | 338.1 | 0.0305 | ff 1.1 V | 0.209 | ss 1.2 V |
+| cascode_p_w8p00_l2p00_cw8p00_cl1p00_f1_u4_r1_ring | 627.9 | 0.0012 | ff 1.3 V | 0.571 | ss 1.2 V |
+
+The flatness limit is 1 %, so the pfet cascodes keep about 0.4 points of margin
+at ss and the nfets about 0.7. The figures hardly move with the supply, because
+the drains are held from the rail and the bias comes from the rail. The simple
+mirrors' figures are equal to the first attempt's to the digits shown, with some
+worst cases now at another supply where two points tie.
+
+The switch pairs and the rings have no row of their own. Their cells are held
+to drc, lvs and pex in the same run, and the ring check prints RING PASS on
+every ringed instance (`make rings` in the same `.ci/run`).
+
+| Cell | Area (um2) |
+|---|---|
+| ring_n_r0p41_w1p00_l0p50 | 10.6 |
+| ring_n_r0p60_w2p00_l1p00 | 19.1 |
+| ring_n_r1p00_w0p42_l0p35 | 16.5 |
+| ring_p_r0p41_w1p00_l0p50 | 9.7 |
+| ring_p_r0p60_w2p00_l1p00 | 17.9 |
+| ring_p_r1p00_w0p42_l0p15 | 14.7 |
+| switch_w0p42_l0p35_f1_r2 | 14.8 |
+| switch_w1p00_l0p50_f2_r2 | 35.0 |
+| switch_w1p00_l0p50_f2_r2_ring | 53.5 |
+| switch_w2p00_l0p35_f4_r3 | 100.4 |
+
 ## Run times
 
 Measured on 2026-12-21 on this machine from a fresh clone of commit 6a371bc,
@@ -175,3 +265,15 @@ with `taskset` limiting the 2-core figures to two cores.
 | `signoff run signoff/primitives.toml` alone | 5.3 s | 11.5 s |
 | `python3 -m pytest -q tests` | 4.0 s | 4.6 s |
 | `bash .ci/run`, whole | 16.1 s | 23.8 s |
+
+With the cascode mirrors, switch pairs and rings, measured on 2026-12-21 from
+fresh clones with an empty HOME. The 8-core figure is of commit e97fc00 and the
+2-core figure (`taskset -c 0,1`) of commit d156ce6, which differ only in the
+bench's input clamp.
+
+| Command | 8 cores | 2 cores |
+|---|---|---|
+| `bash .ci/run`, whole (`make test`: views, ring check, pytest, signoff run) | 94.6 s | 145.3 s |
+| `python3 -m pytest -q tests` inside it | 17.3 s | 16.7 s |
+| spec check (the mirror bench, nine runs) inside signoff run | 46 s | 98 s |
+| faults check (ring_gap) inside signoff run | 12 s | 12 s |
