@@ -2,7 +2,7 @@
 
 from bakeplate import rules
 from bakeplate.devices import unit_device
-from bakeplate.draw import Box, Canvas, bounds
+from bakeplate.draw import Box, Canvas
 from bakeplate.mirror import (BUS_END, BUS_GAP, BUS_HEIGHT, MODEL, OVERLAP, check_mirror,
                               finger_order, tie_bulk)
 from bakeplate.primitive import Primitive, render
@@ -136,18 +136,7 @@ def cascode_mirror(polarity, w, l, fingers=1, ratio=1, cascode_w=None, cascode_l
     # substrate or well taps, under the mirror row and over the output bus
     rows = Box(first + min(diff.x0, cascode_diff.x0), diff.y0,
                last + max(diff.x1, cascode_diff.x1), cascode_diff.y1 + lift)
-    if not ring:
-        kind = "p" if polarity == "n" else "n"
-        top_metal, top_implant = canvas.tap_strip(kind, rail_bus.x0, rail_bus.x1,
-                                                  out_bus.y1 + BUS_GAP)
-        rows = bounds([rows, top_implant])
-    bulk, rings = tie_bulk(canvas, polarity, rail_bus, rows, ring)
-    if not ring:
-        bar = Box(bulk.x0 - 2 * BUS_GAP, bulk.y0, bulk.x0 - BUS_GAP, top_metal.y1)
-        canvas.rect("met1", bar)
-        for strip_metal in (bulk, top_metal):
-            canvas.rect("met1", Box(bar.x0, strip_metal.y0, strip_metal.x0 + OVERLAP,
-                                    strip_metal.y1))
+    bulk, rings = tie_bulk(canvas, polarity, rail_bus, rows, ring, over=out_bus.y1 + BUS_GAP)
 
     # ports
     canvas.pin("met1", "IN", strip)

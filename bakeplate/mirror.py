@@ -35,22 +35,31 @@ def check_mirror(polarity, fingers, ratio):
             raise ValueError(f"{label} must be a whole number of 1 or more, not {value}")
 
 
-def tie_bulk(canvas, polarity, rail_bus, rows, ring):
+def tie_bulk(canvas, polarity, rail_bus, rows, ring, over=None):
     """A tap strip under the rail bus, or a ring around everything drawn so far.
 
-    Returns the BULK metal and the rings drawn.
+    With over given, a second strip starts at that height and a met1 bar at the left
+    end joins the two. Returns the BULK metal and the rings drawn.
     """
     kind = "p" if polarity == "n" else "n"
     if ring:
         drawn = ring_around(canvas, kind, canvas.drawn_extent())
         return drawn.bottom, [drawn]
-    tap_top = rail_bus.y0 - BUS_GAP
-    metal, implant = canvas.tap_strip(
-        kind, rail_bus.x0, rail_bus.x1, tap_top - rules.LICON_SIZE - 2 * rules.TAP_ENCLOSE_LICON)
+    tap_height = rules.LICON_SIZE + 2 * rules.TAP_ENCLOSE_LICON
+    metal, implant = canvas.tap_strip(kind, rail_bus.x0, rail_bus.x1,
+                                      rail_bus.y0 - BUS_GAP - tap_height)
+    covered = [rows.grown(WELL_MARGIN), implant.grown(WELL_MARGIN)]
+    if over is not None:
+        top_metal, top_implant = canvas.tap_strip(kind, rail_bus.x0, rail_bus.x1, over)
+        covered.append(top_implant.grown(WELL_MARGIN))
+        bar = Box(metal.x0 - 2 * BUS_GAP, metal.y0, metal.x0 - BUS_GAP, top_metal.y1)
+        canvas.rect("met1", bar)
+        for strip in (metal, top_metal):
+            canvas.rect("met1", Box(bar.x0, strip.y0, strip.x0 + OVERLAP, strip.y1))
     if polarity == "p":
         # the units' own wells reach past their rows, and must not leave gaps between them
-        units = canvas.drawn_extent(only=["nwell"])
-        canvas.rect("nwell", bounds([rows.grown(WELL_MARGIN), implant.grown(WELL_MARGIN), units]))
+        covered.append(canvas.drawn_extent(only=["nwell"]))
+        canvas.rect("nwell", bounds(covered))
     return metal, []
 
 

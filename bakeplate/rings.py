@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from bakeplate import rules
 from bakeplate.devices import unit_device
-from bakeplate.draw import Box, Canvas
+from bakeplate.draw import Box, Canvas, bounds
 from bakeplate.primitive import Primitive, render
 
 KINDS = {"p": "psdm", "n": "nsdm"}
@@ -110,8 +110,6 @@ def ringed_device(kind, width, w, l, build="build", magic="magic"):
     cell = canvas.device(unit_device(model, w, l, 1, build=build, magic=magic))
     canvas.place(cell, 0, 0)
     diff, source, drain, gate = canvas.terminals(cell)
-    content = canvas.extent(cell, ["diff", "poly", "li1", "met1", KINDS["n" if kind == "p" else "p"]])
-    ring = ring_around(canvas, kind, content, width)
 
     # ports; a small device's gate pad alone is under the least met1 area
     gate = Box(gate.x0, gate.y0, gate.x1,
@@ -119,6 +117,10 @@ def ringed_device(kind, width, w, l, build="build", magic="magic"):
     for text, box in (("S", source), ("D", drain), ("G", gate)):
         canvas.rect("met1", box)
         canvas.pin("met1", text, box)
+
+    device_implant = KINDS["n" if kind == "p" else "p"]
+    content = canvas.extent(cell, ["diff", "poly", "li1", "met1", device_implant])
+    ring = ring_around(canvas, kind, bounds([content, gate]), width)
     canvas.pin("met1", "BULK", ring.bottom)
 
     spice = render("ringed_device.spice.j2", name=name, kind=kind, model=model, w=w, l=l,

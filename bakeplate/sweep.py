@@ -96,7 +96,7 @@ def build(out="build"):
         gds, _ = primitive.write(out)
         if primitive.rings:
             ringed.append(f"{gds} {','.join(primitive.sensitive)}")
-    (out / "rings.txt").write_text("\n".join(ringed) + "\n")
+    (out / "rings.txt").write_text("".join(f"{line}\n" for line in ringed))
     deck = out / "benches" / "mirror.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(mirror_deck(mirrors()))
