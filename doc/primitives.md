@@ -212,6 +212,9 @@ passing with ring_gap caught, and SIGNOFF OPEN with only pair_imbalance and
 gate_logic open. The figures below are from that run's logs. The same run at
 commit d156ce6, which added the input clamp, and on two cores, gave every figure
 equal to seven digits, so the clamp carries no current in any sweep instance.
+The run at commit 846d6dc, after the tap drawing moved into one function, gave
+the same figures again, and ring_p_r1p00_w0p42_l0p15 grew from 14.707 to
+14.745 um2 because its ring now clears the widened gate pad.
 
 | Cell | Area (um2) | Worst ratio error (%) | Where | Worst cascode change (%) | Where |
 |---|---|---|---|---|---|
