@@ -5,7 +5,9 @@ from pathlib import Path
 
 from bakeplate.cascode import cascode_mirror, cascode_name
 from bakeplate.mirror import mirror_name, simple_mirror
-from bakeplate.primitive import render
+from bakeplate.decks import gate_deck, gate_entry, mirror_deck, pair_deck
+from bakeplate.gates import KINDS, gate, gate_inputs, gate_logic, gate_name, gate_row, row_name
+from bakeplate.pair import matched_pair, pair_name, pair_units
 from bakeplate.rings import ring_name, ringed_device
 from bakeplate.switch import switch_name, switch_pair
 
@@ -45,6 +47,24 @@ SWITCHES = [
     (1.0, 0.5, 2, 2, True),
 ]
 
+# polarity, W, L, side-2 units a row, ratio of side 1 to side 2, ring
+PAIRS = [
+    ("n", 1.0, 0.5, 1, 1, False),
+    ("n", 2.0, 1.0, 4, 1, False),
+    ("n", 1.0, 0.5, 2, 2, False),
+    ("p", 1.0, 0.5, 1, 1, False),
+    ("p", 2.0, 1.0, 4, 1, False),
+    ("p", 1.0, 0.5, 2, 2, False),
+    ("n", 1.0, 0.5, 1, 1, True),
+]
+
+# nfet W, L, fingers, pfet W over nfet W; every gate kind is built at each size, and
+# signed off again abutted in a row of all the kinds
+GATE_SIZES = [
+    (0.42, 0.15, 1, 2),
+    (1.0, 0.15, 2, 2),
+]
+
 # kind, ring width, W, L of the unit device inside
 RINGS = [
     ("p", 0.41, 1.0, 0.5),
@@ -66,6 +86,27 @@ def mirrors():
     return entries
 
 
+def pairs():
+    return [{"name": pair_name(*size), "polarity": size[0], "ratio": size[4],
+             "units": pair_units(size[3], size[4])} for size in PAIRS]
+
+
+def load_ties(kind):
+    """Nets on a load copy's inputs after the first, so that the first one drives its output."""
+    inputs = len(gate_inputs(kind))
+    return ["0", "0"] if kind == "mux2" else ["vdd"] * (inputs - 1)
+
+
+def gates():
+    entries = []
+    for size in GATE_SIZES:
+        for kind in KINDS:
+            entries.append(gate_entry(gate_name(kind, *size), len(gate_inputs(kind)),
+                                      lambda levels, kind=kind: gate_logic(kind, levels),
+                                      load_ties(kind)))
+    return entries
+
+
 def primitives(build="build"):
     for size in MIRRORS:
         yield simple_mirror(*size, build=build)
@@ -73,6 +114,12 @@ def primitives(build="build"):
         yield cascode_mirror(*size, build=build)
     for size in SWITCHES:
         yield switch_pair(*size, build=build)
+    for size in PAIRS:
+        yield matched_pair(*size, build=build)
+    for size in GATE_SIZES:
+        row = [gate(kind, *size, build=build) for kind in KINDS]
+        yield from row
+        yield gate_row(row, row_name(*size))
     for size in RINGS:
         yield ringed_device(*size, build=build)
 
@@ -81,12 +128,11 @@ def cells():
     names = [mirror_name(*size) for size in MIRRORS]
     names += [cascode_name(*size) for size in CASCODES]
     names += [switch_name(*size) for size in SWITCHES]
+    names += [pair_name(*size) for size in PAIRS]
+    for size in GATE_SIZES:
+        names += [gate_name(kind, *size) for kind in KINDS] + [row_name(*size)]
     names += [ring_name(*size) for size in RINGS]
     return names
-
-
-def mirror_deck(entries):
-    return render("mirror.sp.j2", mirrors=entries)
 
 
 def build(out="build"):
@@ -97,9 +143,11 @@ def build(out="build"):
         if primitive.rings:
             ringed.append(f"{gds} {','.join(primitive.sensitive)}")
     (out / "rings.txt").write_text("".join(f"{line}\n" for line in ringed))
-    deck = out / "benches" / "mirror.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(mirror_deck(mirrors()))
+    benches = out / "benches"
+    benches.mkdir(parents=True, exist_ok=True)
+    (benches / "mirror.sp").write_text(mirror_deck(mirrors()))
+    (benches / "pair.sp").write_text(pair_deck(pairs()))
+    (benches / "gates.sp").write_text(gate_deck(gates()))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from bakeplate.bench import BenchError, read_figures, run_ngspice
-from bakeplate.sweep import mirror_deck
+from bakeplate.decks import mirror_deck
 
 CASES = Path(__file__).parent / "cases"
 IDEAL = "\n".join((CASES / name).read_text()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from bakeplate.sweep import CASCODE_BIAS, CASCODES, MIRRORS, RINGS, SWITCHES, cells
+from bakeplate.sweep import CASCODE_BIAS, CASCODES, MIRRORS, PAIRS, RINGS, SWITCHES, cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
@@ -26,6 +26,17 @@ def test_sweep_covers_sizes_of_each_polarity(sweep):
         assert min(fingers) == 1 and max(fingers) >= 8
         assert 1 in ratios and max(ratios) > 1
         assert any(size[4] == 5 and size[2] >= 0.5 for size in sizes)
+
+
+def test_sweep_covers_pairs_of_each_polarity():
+    for polarity in ("n", "p"):
+        sizes = [size for size in PAIRS if size[0] == polarity and not size[-1]]
+        fingers = [size[3] for size in sizes]
+        assert len(sizes) >= 3
+        assert min(fingers) == 1 and max(fingers) >= 4
+        assert {size[4] for size in sizes} >= {1, 2}
+        assert any(size[3] == 1 and size[4] == 1 for size in sizes)
+    assert any(size[-1] for size in PAIRS)
 
 
 def test_simulation_tolerances_are_tighter_than_defaults():

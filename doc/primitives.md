@@ -95,6 +95,76 @@ n-tap strip under the pfets is VDD.
 | VDD | n-tap, pfet bodies (met1) |
 | VSS | p-tap, nfet bodies (met1) |
 
+## Common-centroid matched pair
+
+`bakeplate.pair.matched_pair(polarity, w, l, fingers, ratio, ring)` is the input
+pair of an amplifier. Side 1 (D1, G1) holds `ratio` times the units of side 2
+(D2, G2), and `fingers` is the number of side-2 units in each of the two rows, so
+a pair has `2 x fingers x (1 + ratio)` active units, all single-finger units of
+W and L, and one dummy at each end of each row. Both sides share one centroid.
+At 1:1 the top row is the complement of the bottom row, and at other ratios it is
+the bottom row turned by 180 degrees, with the side-2 units spread evenly along
+the row:
+
+| Pair | Bottom row | Top row |
+|---|---|---|
+| fingers 1, 1:1 | `D A B D` | `D B A D` |
+| fingers 4, 1:1 | `D A B B A A B B A D` | `D B A A B B A A B D` |
+| fingers 2, 2:1 | `D A B A A B A D` | `D A B A A B A D` |
+
+The bottom row is mirrored in y, so the drains of both rows face a channel
+between them that holds five met2 buses (D1, D2, S, D1, D2), and the gates sit
+outside the rows on two buses each. The wiring of the two sides is the same
+length on every layer. Each drain riser runs on met1 to the far drain bus of its
+row and drops one via1 on its own bus, side 1 landing on the nearer bus in the
+bottom row and on the farther one in the top row, and side 2 the other way
+round. Gate risers are drawn the same way. The D1 and G1 straps between the rows
+run at the left end and D2 and G2 at the right, each one met1 strap with two
+vias. Every source column is one met1 line from row to row with one via1 on the
+S bus. Dummies have every terminal on BULK. Without a ring there are tap strips
+under and over the pair, with the n-well over everything for a pfet pair.
+
+| Port | Net |
+|---|---|
+| D1, D2 | drains of side 1 and side 2 (met2) |
+| G1, G2 | gates of side 1 and side 2 (met2) |
+| S | common source (met2) |
+| BULK | tap strips or ring, and every dummy terminal (met1) |
+
+`tests/test_pair.py` traces the nets of every sweep instance from its GDS. It
+checks that the two sides share their centroid in x and y to 1 nm, and that at
+1:1 the D1 and D2 nets (and G1 and G2) have equal area on li1, met1, met2 and met3
+and equal counts of every cut.
+
+## Static gates
+
+`bakeplate.gates` draws the PFD's gates at transistor level as standard cells:
+`inverter`, `nand(inputs)` for two to four inputs, and `mux2`, a 2:1
+transmission-gate multiplexer made of two complementary switch pairs and its own
+select inverter. Each takes the nfet W, L and fingers and the pfet-to-nfet width
+ratio. The pfet L is the larger of L and 0.35 um, the least L of pfet_01v8_lvt.
+Each transistor is `fingers` single-finger units in parallel, so a NAND is
+`fingers` parallel series stacks, and input A drives the nfet next to Y.
+
+| Gate | Inputs | Output |
+|---|---|---|
+| inv | A | Y = not A |
+| nand2, nand3, nand4 | A, B, C, D | Y = not (A and B ...) |
+| mux2 | I0, I1, S | Y = I0 with S low, I1 with S high |
+
+Every gate has VSS on a met1 rail over a p-tap along its bottom edge and VDD on
+one over an n-tap along its top. The nfets sit in the lower row with their gate
+contacts up and the pfets in the upper row with theirs down, so where an nfet and
+a pfet share an input one met1 wire joins the two contacts and carries the pin.
+Y and the pass-gate ends run on met1 risers between devices, and longer joins on
+met2 tracks under the nfets, between the rows and over the pfets. The rails, the
+implants, lvtn and the n-well run from edge to edge, and every gate of one size
+has the same height, so gates of one size abut in a row on shared rails.
+`gate_row` abuts gates into one cell, with the ports of gate k renamed Xk_A,
+Xk_Y and so on, and the sweep signs off one row of all five kinds at each size.
+In the multiplexer the two pass gates have the same devices and mirror-image
+wiring, so UP and DN see the same delay through either path.
+
 ## Guard rings
 
 `bakeplate.rings.draw_ring(canvas, kind, hole, width)` draws a closed ring of tap
