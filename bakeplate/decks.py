@@ -57,7 +57,8 @@ def gate_entry(name, inputs, logic, ties):
     inputs of a load copy other than the first.
     """
     if len(ties) != inputs - 1:
-        raise ValueError(f"{name}: {inputs} inputs need {inputs - 1} tied load inputs, not {len(ties)}")
+        raise ValueError(f"{name}: {inputs} inputs need {inputs - 1} tied load inputs, "
+                         f"not {len(ties)}")
     table = combinations(inputs)
     expected = [int(logic(levels)) for levels in table]
     if any(level not in (0, 1) for level in expected):

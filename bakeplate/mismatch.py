@@ -8,6 +8,7 @@ from pathlib import Path
 
 from bakeplate.bench import BenchError, read_figures, run_ngspice
 from bakeplate.devices import KIT, pdk_root
+from bakeplate.sweep import PAIRS, pair_name, pairs
 
 MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 
@@ -19,7 +20,8 @@ SPREAD_UNITS = 200
 
 
 def models_file(root=None):
-    return Path(root or pdk_root()) / KIT / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    combined = Path(root or pdk_root()) / KIT / "libs.tech" / "combined"
+    return combined / "continuous" / "models_global.spice"
 
 
 def coefficient(model, path):
@@ -32,7 +34,8 @@ def coefficient(model, path):
     try:
         value = float(found[0])
     except ValueError as err:
-        raise BenchError(f"{path}: {model} threshold mismatch is not a number: {found[0]!r}") from err
+        raise BenchError(f"{path}: {model} threshold mismatch is not a number: "
+                         f"{found[0]!r}") from err
     if not value > 0:
         raise BenchError(f"{path}: {model} threshold mismatch is not positive: {value}")
     return value
@@ -44,14 +47,14 @@ def pelgrom_pct(coefficient, gm_id, area1, area2):
 
 
 def sensitivity_deck(entry, netlist, root=None):
-    """The pair bench's bias with side 1's gate one step higher, at tt and 27 C."""
+    """The pair bench's bias at 1.2 V with side 1's gate one step further on, at tt and 27 C."""
     library = Path(root or pdk_root()) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
     name, units, step = entry["name"], entry["units"], STEP
     if entry["polarity"] == "n":
-        bias = [f"Vg2 g2 0 0.8", f"Vg1 g1 g2 {step}", "Vda d1 0 0.6", "Vdb d2 0 0.6",
+        bias = ["Vg2 g2 0 0.8", f"Vg1 g1 g2 {step}", "Vda d1 0 0.6", "Vdb d2 0 0.6",
                 f"Is s 0 {10 * units}u", f"X1 d1 d2 g1 g2 s 0 {name}"]
     else:
-        bias = [f"Vg2 vdd g2 0.8", f"Vg1 g1 g2 {-step}", "Vda vdd d1 0.6", "Vdb vdd d2 0.6",
+        bias = ["Vg2 vdd g2 0.8", f"Vg1 g1 g2 {-step}", "Vda vdd d1 0.6", "Vdb vdd d2 0.6",
                 f"Is vdd s {10 * units}u", f"X1 d1 d2 g1 g2 s vdd {name}"]
     return "\n".join([
         f"* {name}: imbalance for a {step * 1e3:g} mV gate step on side 1",
@@ -77,7 +80,7 @@ def spread_deck(polarity, w, l, count, root=None):
     """count lone diode-connected units at 10 uA each, with mismatch on, at tt and 27 C."""
     library = Path(root or pdk_root()) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
     model = f"sky130_fd_pr__{MODELS[polarity]}"
-    lines = [f"* {count} lone {MODELS[polarity]} units of W={w} L={l}: gate-source voltage at 10 uA",
+    lines = [f"* {count} lone {MODELS[polarity]} units of W={w} L={l}, gate-source voltage at 10 uA",
              f".lib {library} tt", ".param MC_MM_SWITCH=1", ".option seed=1", ".temp 27",
              "Vdd vdd 0 1.2"]
     for index in range(count):
@@ -121,14 +124,12 @@ def sample_sigmas(folder, names):
 
 
 def report(folder, build="build", root=None):
-    from bakeplate.sweep import PAIRS, pair_name, pairs
-
     entries = pairs()
     sigmas, count = sample_sigmas(folder, [entry["name"] for entry in entries])
-    lines = [f"| Pair | Samples | Sigma (MC) | gm/Id | Coefficient | Pelgrom | MC / Pelgrom |",
+    lines = ["| Pair | Samples | Sigma (MC) | gm/Id | Coefficient | Pelgrom | MC / Pelgrom |",
              "|---|---|---|---|---|---|---|"]
     for size, entry in zip(PAIRS, entries):
-        polarity, w, l, fingers, ratio, ring = size
+        polarity, w, l, _, ratio, ring = size
         if ratio != 1 or ring:
             continue
         name = pair_name(*size)
@@ -145,7 +146,8 @@ def report(folder, build="build", root=None):
         spread = device_spread(polarity, w, l, SPREAD_UNITS,
                                Path(build) / "mismatch" / f"spread_{polarity}_{w:g}_{l:g}", root)
         expected = coefficient(MODELS[polarity], models_file(root)) / math.sqrt(w * l)
-        lines.append(f"| {MODELS[polarity]} W={w:g} L={l:g} | {SPREAD_UNITS} | {spread * 1e3:.2f} mV | "
+        lines.append(f"| {MODELS[polarity]} W={w:g} L={l:g} | {SPREAD_UNITS} | "
+                     f"{spread * 1e3:.2f} mV | "
                      f"{expected * 1e3:.2f} mV | {spread / expected:.2f} |")
     return "\n".join(lines)
 

@@ -65,6 +65,13 @@ GATE_SIZES = [
     (1.0, 0.15, 2, 2),
 ]
 
+# the gates of each row, left to right, named by a suffix to the row's size; the second
+# puts each kind beside others than in the first, a mux beside a mux among them
+ROWS = [
+    ("", KINDS),
+    ("_mixed", ("mux2", "mux2", "inv", "nand4", "inv", "nand2", "nand3", "mux2")),
+]
+
 # kind, ring width, W, L of the unit device inside
 RINGS = [
     ("p", 0.41, 1.0, 0.5),
@@ -117,9 +124,10 @@ def primitives(build="build"):
     for size in PAIRS:
         yield matched_pair(*size, build=build)
     for size in GATE_SIZES:
-        row = [gate(kind, *size, build=build) for kind in KINDS]
-        yield from row
-        yield gate_row(row, row_name(*size))
+        built = {kind: gate(kind, *size, build=build) for kind in KINDS}
+        yield from built.values()
+        for suffix, order in ROWS:
+            yield gate_row([built[kind] for kind in order], row_name(*size) + suffix)
     for size in RINGS:
         yield ringed_device(*size, build=build)
 
@@ -130,7 +138,8 @@ def cells():
     names += [switch_name(*size) for size in SWITCHES]
     names += [pair_name(*size) for size in PAIRS]
     for size in GATE_SIZES:
-        names += [gate_name(kind, *size) for kind in KINDS] + [row_name(*size)]
+        names += [gate_name(kind, *size) for kind in KINDS]
+        names += [row_name(*size) + suffix for suffix, _ in ROWS]
     names += [ring_name(*size) for size in RINGS]
     return names
 

@@ -5,16 +5,18 @@ from helpers import check_netlist_matches_layout, layout_of
 
 from bakeplate.gates import (GATES, KINDS, gate, gate_inputs, gate_logic, gate_name, gate_row,
                              inverter, mux2, nand, row_name)
-from bakeplate.sweep import GATE_SIZES as SIZES
+from bakeplate.sweep import GATE_SIZES as SIZES, ROWS
 
 
 @pytest.fixture(scope="module")
 def cells(build):
-    """Every gate of every size and the row of the five, built once."""
+    """Every gate of every size and the rows of the sweep, built once."""
     found = {}
     for size in SIZES:
         gates = {kind: gate(kind, *size, build=build) for kind in KINDS}
-        gates["row"] = gate_row(list(gates.values()), row_name(*size))
+        for suffix, order in ROWS:
+            gates["row" + suffix] = gate_row([gates[kind] for kind in order],
+                                             row_name(*size) + suffix)
         found[size] = gates
     return found
 
@@ -33,7 +35,7 @@ def devices(spice):
 
 
 @pytest.mark.parametrize("size", SIZES)
-@pytest.mark.parametrize("kind", KINDS + ("row",))
+@pytest.mark.parametrize("kind", KINDS + tuple("row" + suffix for suffix, _ in ROWS))
 def test_netlist_matches_layout(cells, build, size, kind):
     primitive = cells[size][kind]
     rows = check_netlist_matches_layout(primitive, build)

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from bakeplate.sweep import CASCODE_BIAS, CASCODES, MIRRORS, PAIRS, RINGS, SWITCHES, cells
+from bakeplate.gates import KINDS
+from bakeplate.sweep import (CASCODE_BIAS, CASCODES, GATE_SIZES, MIRRORS, PAIRS, RINGS, SWITCHES,
+                             cells, gates)
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
@@ -37,6 +39,16 @@ def test_sweep_covers_pairs_of_each_polarity():
         assert {size[4] for size in sizes} >= {1, 2}
         assert any(size[3] == 1 and size[4] == 1 for size in sizes)
     assert any(size[-1] for size in PAIRS)
+
+
+def test_sweep_covers_every_gate_at_two_sizes():
+    assert len(GATE_SIZES) >= 2
+    assert (0.42, 0.15, 1) in [size[:3] for size in GATE_SIZES]
+    assert max(size[2] for size in GATE_SIZES) > 1
+    names = cells()
+    for kind in KINDS:
+        assert len([name for name in names if name.startswith(f"{kind}_")]) == len(GATE_SIZES)
+    assert len(gates()) == len(KINDS) * len(GATE_SIZES)
 
 
 def test_simulation_tolerances_are_tighter_than_defaults():

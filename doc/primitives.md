@@ -161,7 +161,9 @@ met2 tracks under the nfets, between the rows and over the pfets. The rails, the
 implants, lvtn and the n-well run from edge to edge, and every gate of one size
 has the same height, so gates of one size abut in a row on shared rails.
 `gate_row` abuts gates into one cell, with the ports of gate k renamed Xk_A,
-Xk_Y and so on, and the sweep signs off one row of all five kinds at each size.
+Xk_Y and so on. The sweep signs off two rows at each size, the five kinds in
+order and a mixed row (`mux2 mux2 inv nand4 inv nand2 nand3 mux2`) that puts
+each kind beside other neighbours.
 In the multiplexer the two pass gates have the same devices and mirror-image
 wiring, so UP and DN see the same delay through either path.
 
@@ -326,6 +328,111 @@ every ringed instance (`make rings` in the same `.ci/run`).
 | switch_w1p00_l0p50_f2_r2 | 35.0 |
 | switch_w1p00_l0p50_f2_r2_ring | 53.5 |
 | switch_w2p00_l0p35_f4_r3 | 100.4 |
+
+## Matched pair and gate sweep
+
+The pair testbench holds both gates of each pair 0.8 V from its own rail and both
+drains at half the supply with ideal sources, and draws 10 uA for every active
+unit from S. It prints `imbalance_pct`, |I1 / (ratio x I2) - 1| x 100, once per
+pair. With equal gate and drain voltages only the extracted wiring and the
+placement can unbalance the sides.
+
+The gates testbench visits every input combination of every gate in the sweep.
+Each output drives the first input of four copies of its own gate. Each
+combination is entered from one whose output is the opposite, held for 5 ns and
+read 4.5 ns into it, and `wrong_outputs` counts the combinations whose output is
+more than 10 % of the supply from its logic level. Entering from the opposite
+level matters. In truth-table order a NAND2 whose pull-up through B is missing
+reaches A high and B low from A low and B high, keeps its high output on the
+floating node, and reads right. In this order it is entered from both inputs
+high and keeps the low level. `tests/test_gates_bench.py` has that case on
+switch-level NAND2s, and the fault pullup_missing plants it in the layout of
+every NAND of the sweep. The deck sets its own tolerances (reltol 1e-4 and
+ngspice's default absolute ones), because a level against a 10 % margin needs
+far less than the project's set, which made the transient about four times
+slower. Run in truth-table order at ss, 100 C, 1.1 V, holds of 20 ns and of
+5 ns read every output within 4.4 mV of each other.
+
+Run: `signoff run signoff/primitives.toml --release` on the work tree that became
+commit 0d59859, with SIGNOFF PASS: drc, lvs and pex clean for all 44 cells,
+every spec row met at all nine corner and supply points, and the faults check
+passing with ring_gap and pullup_missing both caught. The figures are from that
+run's logs.
+
+| Cell | Area (um2) | Worst imbalance (%) | Where |
+|---|---|---|---|
+| pair_n_w1p00_l0p50_f1_r1 | 69.3 | 0.00009 | ff 1.1 V |
+| pair_n_w2p00_l1p00_f4_r1 | 235.1 | 0.0000001 | ss 1.1 V |
+| pair_n_w1p00_l0p50_f2_r2 | 120.9 | 0.0055 | ff 1.3 V |
+| pair_p_w1p00_l0p50_f1_r1 | 79.9 | 0.00023 | ff 1.1 V |
+| pair_p_w2p00_l1p00_f4_r1 | 258.2 | 0.0000003 | ss 1.1 V |
+| pair_p_w1p00_l0p50_f2_r2 | 136.3 | 0.0032 | ss 1.1 V |
+| pair_n_w1p00_l0p50_f1_r1_ring | 78.5 | 0.00009 | ff 1.1 V |
+
+The limit is 0.1 %. The 2:1 pairs read about 30 times more than the 1:1 pairs,
+because side 1 carries twice the current of side 2 on wiring of the same width,
+so its source and drain drops are larger. This reading was not isolated in a run
+of its own.
+
+Every gate read `wrong_outputs = 0` at all nine points. The rows have no bench
+of their own and are held to drc, lvs and pex.
+
+| Cell | Area (um2) | Cell | Area (um2) |
+|---|---|---|---|
+| inv_w0p42_l0p15_f1_r2 | 9.2 | inv_w1p00_l0p15_f2_r2 | 25.7 |
+| nand2_w0p42_l0p15_f1_r2 | 15.9 | nand2_w1p00_l0p15_f2_r2 | 45.0 |
+| nand3_w0p42_l0p15_f1_r2 | 22.6 | nand3_w1p00_l0p15_f2_r2 | 64.3 |
+| nand4_w0p42_l0p15_f1_r2 | 29.2 | nand4_w1p00_l0p15_f2_r2 | 83.6 |
+| mux2_w0p42_l0p15_f1_r2 | 27.2 | mux2_w1p00_l0p15_f2_r2 | 71.1 |
+| gates_w0p42_l0p15_f1_r2 (row) | 104.0 | gates_w1p00_l0p15_f2_r2 (row) | 289.8 |
+| gates_w0p42_l0p15_f1_r2_mixed (row) | MIXED0 | gates_w1p00_l0p15_f2_r2_mixed (row) | MIXED1 |
+
+The least size is 5.575 um high and the stronger one 8.04 um.
+
+## Matched pair mismatch
+
+The pair bench was run with mismatch by `signoff sim signoff/primitives.toml pair
+--samples 300` at commit 0d59859 (tt, 1.2 V, 27 C, extracted), and
+`python3 -m bakeplate.mismatch build/signoff/primitives.sim.pair/spec/pair` made
+the tables below from its logs. The 1-sigma figure is the RMS of the 300 printed
+imbalances, which stands for the spread because the systematic imbalance is under
+0.001 % in every 1:1 pair.
+
+The hand figure is Pelgrom's law for the threshold alone, sigma = gm/Id x A x
+sqrt(1/A1 + 1/A2), where A1 and A2 are the gate areas of the two sides and A is
+the kit's threshold mismatch coefficient, the parameter
+`sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` (5.456 mV um) or
+`sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt` (10.89 mV um) in the global parameters
+of the kit's combined ngspice models, which give each device a threshold shift
+of A / sqrt(W L) times a unit Gaussian. These are the models that signoff
+simulates with. gm/Id comes from a second operating point of the schematic with
+side 1's gate 0.1 mV further on, at the bench's bias, and
+`tests/test_mismatch.py` checks it against the device's own gm and Id within 2 %.
+
+| Pair | Gate area a side (um2) | gm/Id (1/V) | Sigma, 300 samples (%) | Pelgrom (%) | Ratio |
+|---|---|---|---|---|---|
+| pair_n_w1p00_l0p50_f1_r1 | 1 | 9.28 | 7.45 | 7.16 | 1.04 |
+| pair_n_w2p00_l1p00_f4_r1 | 16 | 9.43 | 1.71 | 1.82 | 0.94 |
+| pair_p_w1p00_l0p50_f1_r1 | 1 | 4.19 | 4.42 | 6.45 | 0.69 |
+| pair_p_w2p00_l1p00_f4_r1 | 16 | 4.70 | 1.27 | 1.81 | 0.70 |
+
+All four agree within the factor of 1.5, the pfet pairs only just. The pfet
+pairs read about 0.7 of the hand figure, and the same command shows the reason
+on lone devices. It runs 200 diode-connected units at 10 uA with mismatch on and
+takes the spread of their gate-source voltage:
+
+| Unit | Sigma of Vgs (mV) | A / sqrt(W L) (mV) | Ratio |
+|---|---|---|---|
+| nfet_01v8_lvt W=1 L=0.5 | 7.04 | 7.72 | 0.91 |
+| nfet_01v8_lvt W=2 L=1 | 3.58 | 3.86 | 0.93 |
+| pfet_01v8_lvt W=1 L=0.5 | 10.10 | 15.40 | 0.66 |
+| pfet_01v8_lvt W=2 L=1 | 5.78 | 7.70 | 0.75 |
+
+A lone pfet_01v8_lvt spreads by about 0.7 of its coefficient, so the shortfall
+lies in the kit's pfet model and not in the pair. Where this comes from inside
+the model was not looked into. For sizing the pump's pfet devices we take the
+coefficient as written, which errs on the safe side. With 200 units the spread
+itself is known to about 5 %.
 
 ## Run times
 
