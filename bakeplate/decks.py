@@ -4,10 +4,11 @@ from itertools import product
 
 from bakeplate.primitive import render
 
-# gates bench timing, in ns
+# gates and delay bench timing, in ns
 HOLD = 5
 EDGE = 0.1
 STEP = 0.1
+DELAY_STEP = 0.005
 
 
 def mirror_deck(entries):
@@ -72,3 +73,24 @@ def gate_entry(name, inputs, logic, ties):
 def gate_deck(entries, hold=HOLD):
     stop = hold * max(entry["steps"] for entry in entries)
     return render("gates.sp.j2", gates=entries, hold=hold, step=STEP, stop=stop)
+
+
+def delay_entry(name, inputs, driven, inverting, ties):
+    """One gate of the delay bench, given its input names and the one driven.
+
+    The other inputs take the tied nets in order, and so do the load copies' inputs after
+    the first.
+    """
+    if driven not in inputs:
+        raise ValueError(f"{name}: {driven!r} is not one of its inputs {inputs}")
+    if len(ties) != len(inputs) - 1:
+        raise ValueError(f"{name}: {len(inputs)} inputs need {len(inputs) - 1} tied inputs, "
+                         f"not {len(ties)}")
+    position = inputs.index(driven)
+    nets = list(ties[:position]) + ["IN"] + list(ties[position:])
+    return {"name": name, "input": driven, "nets": nets, "inverting": bool(inverting),
+            "ties": list(ties)}
+
+
+def delay_deck(entries):
+    return render("delay.sp.j2", gates=entries, edge=EDGE, step=DELAY_STEP)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from bakeplate.cascode import cascode_mirror, cascode_name
 from bakeplate.mirror import mirror_name, simple_mirror
-from bakeplate.decks import gate_deck, gate_entry, mirror_deck, pair_deck
+from bakeplate.decks import (delay_deck, delay_entry, gate_deck, gate_entry, mirror_deck,
+                             pair_deck)
 from bakeplate.gates import KINDS, gate, gate_inputs, gate_logic, gate_name, gate_row, row_name
 from bakeplate.pair import matched_pair, pair_name, pair_units
 from bakeplate.rings import ring_name, ringed_device
@@ -114,6 +115,20 @@ def gates():
     return entries
 
 
+def delay_input(kind):
+    """The input whose edge is timed: the one next to VSS in a NAND, and I0 of the mux."""
+    return gate_inputs(kind)[0 if kind == "mux2" else -1]
+
+
+def delays():
+    entries = []
+    for size in GATE_SIZES:
+        for kind in KINDS:
+            entries.append(delay_entry(gate_name(kind, *size), gate_inputs(kind),
+                                       delay_input(kind), kind != "mux2", load_ties(kind)))
+    return entries
+
+
 def primitives(build="build"):
     for size in MIRRORS:
         yield simple_mirror(*size, build=build)
@@ -157,6 +172,7 @@ def build(out="build"):
     (benches / "mirror.sp").write_text(mirror_deck(mirrors()))
     (benches / "pair.sp").write_text(pair_deck(pairs()))
     (benches / "gates.sp").write_text(gate_deck(gates()))
+    (benches / "delay.sp").write_text(delay_deck(delays()))
 
 
 if __name__ == "__main__":

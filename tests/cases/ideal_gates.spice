@@ -46,3 +46,35 @@ Sb mid VSS B VSS nand_switch
 Spa VDD Y VDD A nand_switch
 Cy Y VSS 10f
 .ends switch_nand2_no_pullup_b
+
+* Switch-level gates for the delay bench, with a 20 kohm pull-up and a 10 kohm pull-down
+* into 10 fF, so a rising output takes 20k x 10f x ln 2 = 138.6 ps and a falling one 69.3 ps.
+* Their inputs draw no current, so the load copies add nothing to the output. Both need a
+* 1.2 V supply, where the switches turn at half of it.
+.model rc_switch sw vt=0.6 vh=0.005 ron=1 roff=1e13
+
+.subckt rc_inv A Y VDD VSS
+Sdn Y dn A VSS rc_switch
+Rdn dn VSS 10k
+Sup VDD up VDD A rc_switch
+Rup up Y 20k
+Cy Y VSS 10f
+.ends rc_inv
+
+* Y follows I0 whatever I1 and S do
+.subckt rc_buffer I0 I1 S Y VDD VSS
+Sup VDD up I0 VSS rc_switch
+Rup up Y 20k
+Sdn Y dn VDD I0 rc_switch
+Rdn dn VSS 10k
+Cy Y VSS 10f
+.ends rc_buffer
+
+* rc_inv with pull-up and pull-down of 10 kohm both
+.subckt rc_inv_even A Y VDD VSS
+Sdn Y dn A VSS rc_switch
+Rdn dn VSS 10k
+Sup VDD up VDD A rc_switch
+Rup up Y 10k
+Cy Y VSS 10f
+.ends rc_inv_even

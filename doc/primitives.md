@@ -385,9 +385,43 @@ of their own and are held to drc, lvs and pex.
 | nand4_w0p42_l0p15_f1_r2 | 29.2 | nand4_w1p00_l0p15_f2_r2 | 83.6 |
 | mux2_w0p42_l0p15_f1_r2 | 27.2 | mux2_w1p00_l0p15_f2_r2 | 71.1 |
 | gates_w0p42_l0p15_f1_r2 (row) | 104.0 | gates_w1p00_l0p15_f2_r2 (row) | 289.8 |
-| gates_w0p42_l0p15_f1_r2_mixed (row) | MIXED0 | gates_w1p00_l0p15_f2_r2_mixed (row) | MIXED1 |
+| gates_w0p42_l0p15_f1_r2_mixed (row) | 167.6 | gates_w1p00_l0p15_f2_r2_mixed (row) | 457.8 |
 
 The least size is 5.575 um high and the stronger one 8.04 um.
+
+The two mixed rows joined the sweep at commit cddca48, and `.ci/run` on a fresh
+clone of that commit ended in SIGNOFF PASS with drc, lvs and pex clean for all
+46 cells and every other figure as above.
+
+The delay testbench (`benches/delay.sp.j2`) times one input of each gate, with
+the output driving four copies of its own gate as in the gates bench. The input
+is the one next to VSS in a NAND, which is the slowest, A of the inverter and I0
+of the multiplexer, with the other inputs holding the output sensitive to it. It
+rises at 2 ns and falls at 7 ns with 0.1 ns edges. The bench prints
+`delay_rise_ps` and `delay_fall_ps`, named by the output's edge, from the input's
+half-supply crossing to the output's. No row of the specification reads these
+delays, so `signoff run` leaves the bench out, and the figures below come from
+`signoff sim signoff/primitives.toml delay --at vdd=1.1,1.2,1.3` on the work tree
+of commit cddca48 with this bench added (extracted, rise / fall in ps).
+
+| Gate | tt, 1.2 V, 27 C | ss, 1.1 V, 100 C | ff, 1.3 V, -40 C |
+|---|---|---|---|
+| inv_w0p42_l0p15_f1_r2 | 225 / 123 | 300 / 203 | 169 / 87 |
+| nand2_w0p42_l0p15_f1_r2 | 252 / 238 | 335 / 461 | 187 / 147 |
+| nand3_w0p42_l0p15_f1_r2 | 275 / 385 | 367 / 798 | 204 / 224 |
+| nand4_w0p42_l0p15_f1_r2 | 297 / 563 | 395 / 1205 | 220 / 316 |
+| mux2_w0p42_l0p15_f1_r2 | 173 / 184 | 269 / 322 | 113 / 119 |
+| inv_w1p00_l0p15_f2_r2 | 208 / 105 | 270 / 155 | 160 / 77 |
+| nand2_w1p00_l0p15_f2_r2 | 237 / 200 | 309 / 343 | 179 / 129 |
+| nand3_w1p00_l0p15_f2_r2 | 263 / 324 | 344 / 594 | 198 / 197 |
+| nand4_w1p00_l0p15_f2_r2 | 287 / 476 | 377 / 903 | 215 / 280 |
+| mux2_w1p00_l0p15_f2_r2 | 150 / 158 | 229 / 248 | 98 / 108 |
+
+The pfets run at L = 0.35 um, the least of pfet_01v8_lvt, against 0.15 um for
+the nfets, so at ratio 2 the rising edges of the inverter are the slower ones.
+The multiplexer's figure is the pass gate alone, driven by an ideal edge into four
+pass-gate loads. A designer sizing the reset delay from these must add the
+driving gate's own edge.
 
 ## Matched pair mismatch
 
