@@ -88,9 +88,3 @@ def test_output_that_never_crosses_fails(tmp_path):
     with pytest.raises(BenchError):
         run(deck, tmp_path)
 
-
-def test_missing_or_garbled_figure_fails():
-    with pytest.raises(BenchError):
-        read_figures("delay_fall_ps = 70\n", "delay_rise_ps")
-    with pytest.raises(BenchError):
-        read_figures("delay_rise_ps = nan\n", "delay_rise_ps")

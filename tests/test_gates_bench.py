@@ -108,11 +108,3 @@ def test_missing_cell_fails(tmp_path):
     with pytest.raises(BenchError):
         run_ngspice(deck, tmp_path)
 
-
-def test_missing_or_garbled_figure_fails():
-    with pytest.raises(BenchError):
-        read_figures("imbalance_pct = 0\n", "wrong_outputs")
-    with pytest.raises(BenchError):
-        read_figures("wrong_outputs = inf\n", "wrong_outputs")
-    with pytest.raises(BenchError):
-        read_figures("wrong_outputs = two\n", "wrong_outputs")

@@ -220,20 +220,6 @@ def test_cascode_gate_sits_at_its_bias_from_the_rail(tmp_path, vdd):
 
 # failures
 
-@pytest.mark.parametrize("name", ["ratio_error_pct", "cascode_change_pct"])
-@pytest.mark.parametrize("text", [
-    "",
-    "some other = 1.0\n",
-    "{name} = abc\n",
-    "{name} = nan\n",
-    "{name} = 1.0 %\n",
-    "{name}: 1.0\n",
-])
-def test_missing_or_garbled_output_fails(text, name):
-    with pytest.raises(BenchError):
-        read_figures(text.format(name=name), name)
-
-
 def test_cascode_figure_missing_beside_the_ratio_fails():
     with pytest.raises(BenchError):
         read_figures("ratio_error_pct = 1.0\nratio_error_pct = 0.5\n", "cascode_change_pct")

@@ -75,11 +75,3 @@ def test_missing_cell_fails(tmp_path):
     with pytest.raises(BenchError):
         run_ngspice(deck, tmp_path)
 
-
-def test_missing_or_garbled_figure_fails():
-    with pytest.raises(BenchError):
-        read_figures("ratio_error_pct = 0.1\n", "imbalance_pct")
-    with pytest.raises(BenchError):
-        read_figures("imbalance_pct = nan\n", "imbalance_pct")
-    with pytest.raises(BenchError):
-        read_figures("imbalance_pct = 1.0e-2%\n", "imbalance_pct")

@@ -491,3 +491,21 @@ bench's input clamp.
 | `python3 -m pytest -q tests` inside it | 17.3 s | 16.7 s |
 | spec check (the mirror bench, nine runs) inside signoff run | 46 s | 98 s |
 | faults check (ring_gap) inside signoff run | 12 s | 12 s |
+
+With the matched pairs, the gates and the gate rows (46 cells, three benches in
+the sign-off and two planted faults), `make test` was timed on fresh clones of
+commit 2e95c53 with an empty HOME, so the times include installing the Python
+packages and generating every unit device. The 2-core figure is under
+`taskset -c 0,1`.
+
+| Command | 8 cores | 2 cores |
+|---|---|---|
+| `make test`, whole (views, ring check, pytest, signoff run) | 246 s | 550 s |
+| `python3 -m pytest -q tests` inside it | 32 s | 33 s |
+| drc, lvs and pex inside signoff run | 12 s | 46 s |
+| spec check (mirror, pair and gates benches, nine points each) | 88 s | 221 s |
+| faults check (ring_gap and pullup_missing) | 112 s | 283 s |
+
+The gates bench and the fault pullup_missing, which reruns it on the faulty
+layout and on the clean one, take most of the added time. `.ci/run` adds only its
+tool checks to `make test`.
