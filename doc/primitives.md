@@ -502,7 +502,7 @@ packages and generating every unit device. The 2-core figure is under
 |---|---|---|
 | `make test`, whole (views, ring check, pytest, signoff run) | 246 s | 550 s |
 | `python3 -m pytest -q tests` inside it | 32 s | 33 s |
-| drc, lvs and pex inside signoff run | 12 s | 46 s |
+| drc, lvs and pex inside signoff run (side by side, the longest) | 12 s | 46 s |
 | spec check (mirror, pair and gates benches, nine points each) | 88 s | 221 s |
 | faults check (ring_gap and pullup_missing) | 112 s | 283 s |
 
