@@ -1,10 +1,10 @@
 """Wide-swing cascode mirror, nfet or pfet, in two matched rows with end dummies."""
 
 from bakeplate import rules
-from bakeplate.devices import unit_device
+from bakeplate.devices import MODEL, unit_device
 from bakeplate.draw import Box, Canvas
-from bakeplate.mirror import (BUS_END, BUS_GAP, BUS_HEIGHT, MODEL, OVERLAP, check_mirror,
-                              finger_order, tie_bulk)
+from bakeplate.mirror import (BUS_END, BUS_GAP, BUS_HEIGHT, OVERLAP, check_mirror, finger_order,
+                              tie_bulk)
 from bakeplate.primitive import Primitive, render
 
 # Between the mirror row's gate contacts and the cascode row
@@ -68,7 +68,7 @@ def cascode_mirror(polarity, w, l, fingers=1, ratio=1, cascode_w=None, cascode_l
     upper = canvas.device(unit_device(model, cascode_w, cascode_l, 1, build=build, magic=magic))
     diff, source, drain, gate = canvas.terminals(lower)
     cascode_diff, cascode_drain, cascode_source, cascode_gate = canvas.terminals(upper)
-    pitch = rules.snap(max(diff.width, cascode_diff.width) + rules.DIFFTAP_SPACE)
+    pitch = rules.finger_pitch(max(diff.width, cascode_diff.width))
     order = finger_order(fingers * units, ratio)
 
     # mirror row at y = 0, cascode row above it

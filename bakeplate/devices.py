@@ -10,6 +10,9 @@ from pathlib import Path
 
 KIT = "sky130A"
 
+# the device of each polarity
+MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
+
 # model name: (least W, least L) in um, from the kit's model bins
 MODELS = {
     "nfet_01v8_lvt": (0.42, 0.15),

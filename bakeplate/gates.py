@@ -7,11 +7,10 @@ from functools import partial
 import klayout.db as db
 
 from bakeplate import rules
-from bakeplate.devices import MODELS, unit_device
+from bakeplate.devices import MODEL, MODELS, unit_device
 from bakeplate.draw import Box, Canvas, bounds, box_of, nm
 from bakeplate.primitive import Primitive, render
 
-MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 KINDS = ("inv", "nand2", "nand3", "nand4", "mux2")
 NAND_INPUTS = "ABCD"
 MUX_INPUTS = ["I0", "I1", "S"]

@@ -1,12 +1,11 @@
 """Simple current mirror, nfet or pfet, with interdigitated fingers and end dummies."""
 
 from bakeplate import rules
-from bakeplate.devices import unit_device
+from bakeplate.devices import MODEL, unit_device
 from bakeplate.draw import Box, Canvas, bounds
 from bakeplate.primitive import Primitive, render
 from bakeplate.rings import ring_around
 
-MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 BUS_HEIGHT = 0.5
 BUS_GAP = 0.3
 BUS_END = 0.3
@@ -70,7 +69,7 @@ def simple_mirror(polarity, w, l, fingers=1, ratio=1, ring=False, build="build",
     canvas = Canvas(name)
     cell = canvas.device(unit_device(model, w, l, 1, build=build, magic=magic))
     diff, source, drain, gate = canvas.terminals(cell)
-    pitch = rules.snap(diff.width + rules.DIFFTAP_SPACE)
+    pitch = rules.finger_pitch(diff.width)
     order = finger_order(fingers, ratio)
 
     # devices

@@ -7,10 +7,8 @@ import sys
 from pathlib import Path
 
 from bakeplate.bench import BenchError, read_figures, run_ngspice
-from bakeplate.devices import KIT, pdk_root
+from bakeplate.devices import KIT, MODEL, pdk_root
 from bakeplate.sweep import PAIRS, pair_name, pairs
-
-MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 
 # gate step of side 1 in the sensitivity run
 STEP = 1e-4
@@ -19,9 +17,13 @@ STEP = 1e-4
 SPREAD_UNITS = 200
 
 
+def combined(root=None):
+    """The kit's combined ngspice models, the ones signoff simulates with."""
+    return Path(root or pdk_root()) / KIT / "libs.tech" / "combined"
+
+
 def models_file(root=None):
-    combined = Path(root or pdk_root()) / KIT / "libs.tech" / "combined"
-    return combined / "continuous" / "models_global.spice"
+    return combined(root) / "continuous" / "models_global.spice"
 
 
 def coefficient(model, path):
@@ -48,7 +50,7 @@ def pelgrom_pct(coefficient, gm_id, area1, area2):
 
 def sensitivity_deck(entry, netlist, root=None):
     """The pair bench's bias at 1.2 V with side 1's gate one step further on, at tt and 27 C."""
-    library = Path(root or pdk_root()) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = combined(root) / "sky130.lib.spice"
     name, units, step = entry["name"], entry["units"], STEP
     if entry["polarity"] == "n":
         bias = ["Vg2 g2 0 0.8", f"Vg1 g1 g2 {step}", "Vda d1 0 0.6", "Vdb d2 0 0.6",
@@ -78,9 +80,9 @@ def gm_over_id(entry, netlist, folder, root=None):
 
 def spread_deck(polarity, w, l, count, root=None):
     """count lone diode-connected units at 10 uA each, with mismatch on, at tt and 27 C."""
-    library = Path(root or pdk_root()) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
-    model = f"sky130_fd_pr__{MODELS[polarity]}"
-    lines = [f"* {count} lone {MODELS[polarity]} units of W={w} L={l}, gate-source voltage at 10 uA",
+    library = combined(root) / "sky130.lib.spice"
+    model = f"sky130_fd_pr__{MODEL[polarity]}"
+    lines = [f"* {count} lone {MODEL[polarity]} units of W={w} L={l}, gate-source voltage at 10 uA",
              f".lib {library} tt", ".param MC_MM_SWITCH=1", ".option seed=1", ".temp 27",
              "Vdd vdd 0 1.2"]
     for index in range(count):
@@ -133,7 +135,7 @@ def report(folder, build="build", root=None):
         if ratio != 1 or ring:
             continue
         name = pair_name(*size)
-        slope = coefficient(MODELS[polarity], models_file(root))
+        slope = coefficient(MODEL[polarity], models_file(root))
         gm_id = gm_over_id(entry, Path(build) / "spice" / f"{name}.spice",
                            Path(build) / "mismatch" / name, root)
         area = entry["units"] / 2 * w * l
@@ -145,8 +147,8 @@ def report(folder, build="build", root=None):
     for polarity, w, l in sorted({(size[0], size[1], size[2]) for size in PAIRS if size[4] == 1}):
         spread = device_spread(polarity, w, l, SPREAD_UNITS,
                                Path(build) / "mismatch" / f"spread_{polarity}_{w:g}_{l:g}", root)
-        expected = coefficient(MODELS[polarity], models_file(root)) / math.sqrt(w * l)
-        lines.append(f"| {MODELS[polarity]} W={w:g} L={l:g} | {SPREAD_UNITS} | "
+        expected = coefficient(MODEL[polarity], models_file(root)) / math.sqrt(w * l)
+        lines.append(f"| {MODEL[polarity]} W={w:g} L={l:g} | {SPREAD_UNITS} | "
                      f"{spread * 1e3:.2f} mV | "
                      f"{expected * 1e3:.2f} mV | {spread / expected:.2f} |")
     return "\n".join(lines)

@@ -3,9 +3,9 @@
 import klayout.db as db
 
 from bakeplate import rules
-from bakeplate.devices import MODELS, unit_device
+from bakeplate.devices import MODEL, MODELS, unit_device
 from bakeplate.draw import Box, Canvas, nm
-from bakeplate.mirror import BUS_GAP, MODEL, check_mirror, tie_bulk
+from bakeplate.mirror import BUS_GAP, check_mirror, tie_bulk
 from bakeplate.primitive import Primitive, render
 
 BUS_HEIGHT = 0.3
@@ -83,7 +83,7 @@ def matched_pair(polarity, w, l, fingers=1, ratio=1, ring=False, build="build", 
     canvas = Canvas(name)
     cell = canvas.device(unit_device(model, w, l, 1, build=build, magic=magic))
     diff, source, drain, gate = canvas.terminals(cell)
-    pitch = rules.snap(diff.width + rules.DIFFTAP_SPACE)
+    pitch = rules.finger_pitch(diff.width)
     rows = row_orders(fingers, ratio)
     centres = [slot * pitch for slot in range(len(rows[0]))]
     first, last = centres[0], centres[-1]

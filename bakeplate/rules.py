@@ -85,3 +85,8 @@ def snap(value, up=True):
     if abs(steps - whole) > 1e-6:
         whole = math.ceil(steps) if up else math.floor(steps)
     return round(whole * GRID, 3)
+
+
+def finger_pitch(diffusion_width):
+    """Pitch of a row of one-finger units, their diffusions at the least spacing (difftap.3)."""
+    return snap(diffusion_width + DIFFTAP_SPACE)

@@ -3,12 +3,11 @@
 from dataclasses import dataclass
 
 from bakeplate import rules
-from bakeplate.devices import MODELS, unit_device
+from bakeplate.devices import MODEL, MODELS, unit_device
 from bakeplate.draw import Box, Canvas, bounds
 from bakeplate.primitive import Primitive, render
 from bakeplate.rings import CLEARANCE, LEAST_WIDTH, ring_around
 
-MODEL = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}
 IMPLANT = {"n": "nsdm", "p": "psdm"}
 BUS_HEIGHT = 0.5
 BUS_GAP = 0.3
@@ -101,8 +100,7 @@ def switch_pair(w, l, fingers=1, ratio=2, ring=False, build="build", magic="magi
     levels = (a_top - BUS_HEIGHT / 2, b_top - BUS_HEIGHT / 2)
 
     # nfets from x = 0
-    pitches = {polarity: rules.snap(diff.width + rules.DIFFTAP_SPACE)
-               for polarity, (diff, *_) in units.items()}
+    pitches = {polarity: rules.finger_pitch(diff.width) for polarity, (diff, *_) in units.items()}
     nfets = draw_group(canvas, cells["n"], "n", 0, fingers, pitches["n"], *levels)
 
     # pfets to the right, with the n-well clear of the nfets or of their ring

@@ -3,9 +3,8 @@ import math
 import pytest
 
 from bakeplate.bench import BenchError, read_figures, run_ngspice
-from bakeplate.devices import KIT, pdk_root
-from bakeplate.mismatch import (coefficient, device_spread, gm_over_id, models_file, pelgrom_pct,
-                                sample_sigmas)
+from bakeplate.mismatch import (coefficient, combined, device_spread, gm_over_id, models_file,
+                                pelgrom_pct, sample_sigmas)
 from bakeplate.pair import matched_pair, pair_units
 
 LINE = "+ sw_mm_vth0_sky130_fd_pr__{model} = {value} ;  threshold\n"
@@ -103,7 +102,7 @@ def test_gm_over_id_matches_the_device_operating_point(build, tmp_path):
     stepped = gm_over_id(entry, netlist, tmp_path / "step")
 
     # one unit at the pair's bias, read from ngspice's device table
-    library = pdk_root() / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = combined() / "sky130.lib.spice"
     deck = "\n".join([
         "* one unit at 10 uA", f".lib {library} tt", ".temp 27",
         "Vg g 0 0.8", "Vd d 0 0.6", "Is s 0 10u",
