@@ -1,9 +1,11 @@
 PYTHON ?= python3
 BUILD ?= build
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/pfd_cp.toml
+JOBS ?= 2
+SAMPLES ?= 40
 REQUIREMENTS = $(BUILD)/.requirements
 
-.PHONY: all views signoff rings test clean
+.PHONY: all views schematic opcheck mc signoff rings test clean
 
 all: signoff
 
@@ -15,6 +17,21 @@ $(REQUIREMENTS): requirements.txt
 
 views: $(REQUIREMENTS)
 	$(PYTHON) -m bakeplate.sweep $(BUILD)
+
+# sizes, the primitives the sheets use, and the block's netlist from the xschem sheets
+schematic: views
+	$(PYTHON) -m designs.pfd_cp.sizing $(BUILD)
+	cp $(BUILD)/pfd_cp/sizing.md doc/pfd_cp-sizing.md
+	bash xschem/netlist.sh xschem/pfd_cp.sch $(BUILD)/pfd_cp/sizes.tcl $(BUILD)/spice/pfd_cp.spice
+
+# every source and cascode of the pump against its operating point, at every corner and supply
+opcheck: schematic
+	$(PYTHON) -m bakeplate.opcheck $(BUILD)/pfd_cp/assumptions.json --limits signoff/pfd_cp.limits.toml \
+		--out $(BUILD)/pfd_cp/opcheck --jobs $(JOBS) --table doc/pfd_cp-operating-point.md
+
+# the Monte Carlo bench with SAMPLES samples, outside CI
+mc: schematic
+	signoff sim signoff/pfd_cp.toml pump_mc --samples $(SAMPLES)
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL
 define run-signoff
@@ -32,10 +49,10 @@ rings: views
 		$(PYTHON) -m bakeplate.ringcheck $$gds --nets $$nets || status=1; \
 	done < $(BUILD)/rings.txt; exit $$status
 
-signoff: views
+signoff: views schematic
 	$(run-signoff)
 
-test: rings
+test: rings opcheck
 	$(PYTHON) -m pytest -q tests
 	$(run-signoff)
 

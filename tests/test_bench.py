@@ -4,7 +4,8 @@ from bakeplate.bench import BenchError, read_figures
 
 # every figure that a bench of the sweep prints, and the ones the mismatch report reads
 FIGURES = ["ratio_error_pct", "cascode_change_pct", "imbalance_pct", "wrong_outputs",
-           "delay_rise_ps", "delay_fall_ps", "change", "vgs"]
+           "delay_rise_ps", "delay_fall_ps", "change", "vgs",
+           "icp_ua", "mismatch_pct", "icp_change_pct", "pull_ua"]
 
 
 @pytest.mark.parametrize("name", FIGURES)

@@ -1,0 +1,46 @@
+* line: UP and DN current of pfd_cp at 0.6 V output across a 1.1 V to 1.3 V supply
+Iref vdd iref 10u
+Vsign sign 0 0
+Vcp cpout 0 0.6
+
+* supply steps, UP held from 100 ns and DN from 700 ns
+Vdd vdd 0 PWL(0 1.2
++ 100n 1.2 105n 1.1 200n 1.1 205n 1.15 300n 1.15 305n 1.2 400n 1.2 405n 1.25 500n 1.25 505n 1.3
++ 600n 1.3 605n 1.2
++ 700n 1.2 705n 1.1 800n 1.1 805n 1.15 900n 1.15 905n 1.2 1000n 1.2 1005n 1.25 1100n 1.25 1105n 1.3)
+
+* Inputs swing to the supply. Two REF pulses leave UP held from any start. Of the two DIV
+* pulses, the first clears UP through the reset and the second sets DN.
+Vref_level ref_level 0 PWL(0 0 10n 0 11n 1 26n 1 27n 0 50n 0 51n 1 66n 1 67n 0)
+Vdiv_level div_level 0 PWL(0 0 610n 0 611n 1 626n 1 627n 0 650n 0 651n 1 666n 1 667n 0)
+Bref ref 0 V = v(vdd) * v(ref_level)
+Bdiv div 0 V = v(vdd) * v(div_level)
+
+Xdut ref div sign iref cpout vdd 0 pfd_cp
+
+.control
+tran 1n 1200n
+
+* each step's current over its last 50 ns
+let iup = vector(5)
+let idn = vector(5)
+let step = 0
+while step lt 5
+  let from = 150e-9 + step * 100e-9
+  let to = from + 50e-9
+  meas tran up avg i(vcp) from=$&from to=$&to > /dev/null
+  let from = from + 600e-9
+  let to = to + 600e-9
+  meas tran dn avg i(vcp) from=$&from to=$&to > /dev/null
+  let iup[step] = up
+  let idn[step] = -dn
+  let step = step + 1
+end
+
+* step 2 is 1.2 V
+let icp_change_pct = (vecmax(iup) - vecmin(iup)) / iup[2] * 100
+print icp_change_pct
+let icp_change_pct = (vecmax(idn) - vecmin(idn)) / idn[2] * 100
+print icp_change_pct
+.endc
+.end

@@ -1,0 +1,499 @@
+"""Sizing of the PFD and charge pump, derived from the targets and from ngspice curves of the kit's devices.
+
+`python3 -m designs.pfd_cp.sizing build` writes build/pfd_cp/sizes.tcl for the schematics,
+build/pfd_cp/assumptions.json for the operating-point check and build/pfd_cp/sizing.md.
+"""
+
+import functools
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from bakeplate.bench import BenchError, run_ngspice
+from bakeplate.devices import MODEL, MODELS
+from bakeplate.gates import gate, gate_name
+from bakeplate.mismatch import coefficient, combined, models_file
+
+LIBRARY = combined() / "sky130.lib.spice"
+from bakeplate.switch import switch_name, switch_pair
+from bakeplate.sweep import GATE_SIZES
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "pfd_cp.limits.toml"
+
+# targets
+ICP = 50e-6
+IREF = 10e-6
+RATIO = 5
+VDD_MIN = 1.1
+CPOUT = (0.35, 0.85)
+MISMATCH_MC = 6.0          # percent, mean +/- 3 sigma
+MC_SHARE = 0.8             # of the 3-sigma limit given to random mismatch
+CHARGE_GAIN = 0.97         # small-error gain g aimed for
+ICP_FLOOR = 45e-6
+ERROR_TIME = 30e-12
+DUMMY_STIFFNESS = 30       # dummy node over the larger switch node
+DUMMY_SHIFT = 0.2          # dummy node movement with one side held, volts
+
+# headroom split at VDD_MIN with CPOUT at the edge of its range
+SWITCH_DROP = 0.012
+MARGIN = 0.01              # Vds over Vdsat kept by every source and cascode
+# the mirror's Vds over its own margin at tt, for the spread of the cascode bias over the corners
+SHIFT = {"p": 0.0205, "n": 0.022}
+# the cascode's part of the headroom; the nfet side has room to spare, which goes to a wider
+# cascode that tracks the bias diode over the corners
+CASCODE_SHARE = {"p": 0.5, "n": 0.33}
+BODY = 0.01                # the cascode's Vdsat over the curve's, with its source off the bulk
+PUMP_TOLERANCE = 0.1       # the pump's branches, as the icp row
+BIAS_TOLERANCE = 0.25      # cascode bias branches, which only set a gate
+CASCODE_GAIN = 12          # least gm/gds of a cascode, so the output drifts under 0.5 % over CPOUT
+
+# drawing
+FINGER_MAX = 10.0          # widest finger, um
+CASCODE_LENGTHS = [0.35, 0.5, 0.75, 1.0]
+BRANCH_LENGTH_MIN = 0.5    # the nfet into the pfet diode, so a halved L is still legal
+SWITCH_RATIO = 2
+DELAY_STAGES = 4           # first length, until the reset-overlap study
+MIM_DENSITY = 2e-15        # F/um2 of cap_mim_m3_1, before fringe
+MIM_SIDE_MAX = 30.0        # um, a side of the MIM capacitor
+# With the kit's xhigh_po resistors in the divider, a dc solution of the pump at some corners
+# lands on a state with the dummy node beyond a rail, and ngspice reports no trouble.
+RESISTOR = "res_high_po_0p69"
+VDS_CURVE = 0.3
+DENSITIES = [10 ** (exponent / 20) * 1e-9 for exponent in range(0, 101)]  # 1 nA to 100 uA a square
+
+
+def corners(limits=LIMITS):
+    table = tomllib.loads(Path(limits).read_text())
+    found = [(corner["name"], corner["process"], corner["temp"]) for corner in table.get("corner", [])]
+    if not found:
+        raise ValueError(f"no corner in {limits}")
+    return found
+
+
+def snap(value, grid=0.01):
+    return round(round(value / grid) * grid, 6)
+
+
+def ceil_to(value, grid):
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+def curve_deck(polarity, length, process, temp):
+    """Vgs sweep of one device at W/L = 10 with |Vds| fixed, saving Id, gm, gds and Vdsat."""
+    model = f"sky130_fd_pr__{MODEL[polarity]}"
+    device = f"@m.xm.m{model}"
+    sign = 1 if polarity == "n" else -1
+    return "\n".join([
+        f"* curve {polarity} L={length} {process} {temp}",
+        f".lib {LIBRARY} {process}",
+        f".temp {temp}",
+        f"Vd d 0 {sign * VDS_CURVE}",
+        "Vg g 0 0",
+        f"XM d g 0 0 {model} W={10 * length} L={length} nf=1",
+        ".control",
+        f"save {device}[id] {device}[gm] {device}[gds] {device}[vdsat]",
+        f"dc vg 0 {sign * 1.1} {sign * 0.005}",
+        f"wrdata curve.txt {device}[id] {device}[gm] {device}[gds] {device}[vdsat]",
+        ".endc",
+        ".end",
+    ])
+
+
+def read_curve(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 8:
+            raise BenchError(f"unreadable curve line in {path}: {line!r}")
+        vgs, current, _, gm, _, gds, _, vdsat = (float(field) for field in fields)
+        rows.append({"vgs": abs(vgs), "j": abs(current) / 10, "gm_id": gm / abs(current) if current else 0,
+                     "gain": gm / gds if gds else math.inf, "vdsat": abs(vdsat)})
+    if len(rows) < 100:
+        raise BenchError(f"curve {path} is too short")
+    return rows
+
+
+@functools.cache
+def curve(polarity, length, process, temp, build):
+    folder = Path(build) / "pfd_cp" / "curves" / f"{polarity}_l{length:.2f}_{process}_{temp}"
+    data = folder / "curve.txt"
+    if not data.exists():
+        run_ngspice(curve_deck(polarity, length, process, temp), folder)
+    return read_curve(data)
+
+
+def at_density(rows, density):
+    """The curve's point nearest above the density (Vgs rises with it)."""
+    for row in rows:
+        if row["j"] >= density:
+            return row
+    raise ValueError(f"density {density:.3g} A a square is beyond the curve")
+
+
+def worst(build, polarity, length, density, key, pick=max):
+    return pick(at_density(curve(polarity, length, process, temp, build), density)[key]
+                for _, process, temp in corners())
+
+
+def densest(build, polarity, length, vdsat_limit):
+    """The highest current density whose Vdsat stays under the limit at every corner."""
+    chosen = None
+    for density in DENSITIES:
+        try:
+            if worst(build, polarity, length, density, "vdsat") > vdsat_limit:
+                break
+        except ValueError:
+            break
+        chosen = density
+    if chosen is None:
+        raise ValueError(f"no {polarity}fet density keeps Vdsat under {vdsat_limit:.3f} V")
+    return chosen
+
+
+def fingers_of(width):
+    return max(1, math.ceil(width / FINGER_MAX - 1e-9))
+
+
+def mirror_unit(build, polarity, vdsat_limit, sigma_pct, spread_factor, least_length):
+    """Unit W and L of a mirror: density from headroom, gate area from the Monte Carlo share."""
+    avt = coefficient(MODEL[polarity], models_file())
+    length = 2.0
+    for _ in range(4):
+        density = densest(build, polarity, length, vdsat_limit)
+        gm_id = worst(build, polarity, length, density, "gm_id")
+        area = (gm_id * avt * spread_factor / (sigma_pct / 100)) ** 2
+        squares = IREF / density
+        length = max(least_length, ceil_to(math.sqrt(area / squares), 0.05))
+    width = ceil_to(squares * length, 0.5)
+    return {"w": width, "l": length, "nf": fingers_of(width), "density": density,
+            "gm_id": gm_id, "area": width * length, "avt": avt,
+            "sigma_pct": gm_id * avt * spread_factor / math.sqrt(width * length) * 100}
+
+
+def cascode_unit(build, polarity, vdsat_limit):
+    for length in CASCODE_LENGTHS:
+        if length < MODELS[MODEL[polarity]][1]:
+            continue
+        density = densest(build, polarity, length, vdsat_limit)
+        if worst(build, polarity, length, density, "gain", min) >= CASCODE_GAIN:
+            width = ceil_to(IREF / density * length, 0.5)
+            return {"w": width, "l": length, "nf": fingers_of(width), "density": density}
+    raise ValueError(f"no {polarity}fet cascode length reaches a gain of {CASCODE_GAIN}")
+
+
+def replica_deck(polarity, mirror, cascode, process, temp):
+    """A mirror unit fed from its diode at IREF, under a cascode whose gate is swept."""
+    model = f"sky130_fd_pr__{MODEL[polarity]}"
+    device = f"@m.xm.m{model}"
+    if polarity == "n":
+        rail, far, feed = "0", VDD_MIN, f"Iin vdd g {IREF}"
+        sweep = f"dc vc 0 {VDD_MIN} 0.005"
+    else:
+        rail, far, feed = "vdd", 0, f"Iin g 0 {IREF}"
+        sweep = f"dc vc {VDD_MIN} 0 -0.005"
+    return "\n".join([
+        f"* cascode replica {polarity} {process} {temp}",
+        f".lib {LIBRARY} {process}",
+        f".temp {temp}",
+        f"Vdd vdd 0 {VDD_MIN}",
+        feed,
+        f"XD g g {rail} {rail} {model} W={mirror['w']} L={mirror['l']} nf={mirror['nf']}",
+        f"XM x g {rail} {rail} {model} W={mirror['w']} L={mirror['l']} nf={mirror['nf']}",
+        f"XC d c x {rail} {model} W={cascode['w']} L={cascode['l']} nf={cascode['nf']}",
+        f"Vd d 0 {(VDD_MIN + far) / 2}",
+        "Vc c 0 0",
+        ".control",
+        f"save v(x) {device}[vdsat]",
+        sweep,
+        f"wrdata replica.txt v(x) {device}[vdsat]",
+        ".endc",
+        ".end",
+    ])
+
+
+def cascode_gate(build, polarity, mirror, cascode, vds, corner):
+    """The cascode gate, from the rail, that leaves the mirror unit at the given Vds."""
+    _, process, temp = corner
+    folder = Path(build) / "pfd_cp" / "curves" / f"replica_{polarity}_{process}_{temp}"
+    run_ngspice(replica_deck(polarity, mirror, cascode, process, temp), folder)
+    for line in (folder / "replica.txt").read_text().splitlines():
+        gate, drain = (float(field) for field in line.split()[:2])
+        if polarity == "p":
+            gate, drain = VDD_MIN - gate, VDD_MIN - drain
+        if drain >= vds:
+            return gate
+    raise BenchError(f"the {polarity}fet cascode never gives the mirror {vds:.3f} V")
+
+
+def bias_diode(build, polarity, mirror, cascode, vds):
+    """A diode at IREF that sets the cascode gate to leave the mirror at Vds, at tt."""
+    corner = corners()[0]
+    target = cascode_gate(build, polarity, mirror, cascode, vds, corner)
+    rows = curve(polarity, cascode["l"], corner[1], corner[2], build)
+    density = next(row["j"] for row in rows if row["vgs"] >= target)
+    squares = IREF / density
+    least = MODELS[MODEL[polarity]][0]
+    length = max(cascode["l"], ceil_to(least / squares, 0.05))
+    return {"w": ceil_to(max(squares * length, least), 0.01), "l": length, "nf": 1, "density": density,
+            "gate": target}
+
+
+def switch_deck(length, process, temp):
+    """On-resistance of a W/L = 10 pfet carrying the UP current into CPOUT at the top of its range."""
+    model = f"sky130_fd_pr__{MODEL['p']}"
+    return "\n".join([
+        f"* switch L={length} {process} {temp}",
+        f".lib {LIBRARY} {process}",
+        f".temp {temp}",
+        f"Vs s 0 {CPOUT[1] + 0.01}",
+        f"Vd d 0 {CPOUT[1]}",
+        f"Vb b 0 {VDD_MIN}",
+        f"XM d 0 s b {model} W={10 * length} L={length} nf=1",
+        ".control",
+        "op",
+        "let ron = 0.01 / abs(i(vd))",
+        "print ron",
+        ".endc",
+        ".end",
+    ])
+
+
+def switch_size(build):
+    length = MODELS[MODEL["p"]][1]
+    resistance = 0
+    for name, process, temp in corners():
+        folder = Path(build) / "pfd_cp" / "curves" / f"switch_{name}"
+        output = run_ngspice(switch_deck(length, process, temp), folder)
+        value = float(next(line for line in output.splitlines() if line.strip().startswith("ron")).split("=")[1])
+        resistance = max(resistance, value)
+    pfet_width = 10 * length * resistance / (SWITCH_DROP / ICP)
+    fingers = fingers_of(pfet_width / SWITCH_RATIO)
+    nfet_width = ceil_to(pfet_width / SWITCH_RATIO / fingers, 0.5)
+    return {"w": nfet_width, "l": length, "fingers": fingers, "ratio": SWITCH_RATIO,
+            "ron_square": resistance * 10, "name": switch_name(nfet_width, length, fingers, SWITCH_RATIO)}
+
+
+def node_deck(sizes, polarity):
+    """Capacitance of a switch node at 0.6 V: the cascode drains and both switches, by .ac."""
+    corner = corners()[0]
+    cascode = sizes[f"cascode_{polarity}"]
+    switch = sizes["switch"]
+    model = f"sky130_fd_pr__{MODEL[polarity]}"
+    rail = "vdd" if polarity == "p" else "0"
+    nfet, pfet = f"sky130_fd_pr__{MODEL['n']}", f"sky130_fd_pr__{MODEL['p']}"
+    wn = switch["w"] * switch["fingers"]
+    wp = wn * switch["ratio"]
+    lines = [f"* switch node {polarity}", f".lib {LIBRARY} {corner[1]}", f".temp {corner[2]}",
+             f"Vdd vdd 0 {VDD_MIN}", "Vx x 0 dc 0.6 ac 1", "Vcas cas 0 0.3" if polarity == "n" else "Vcas cas 0 0.8",
+             f"XC x cas {rail} {rail} {model} W={RATIO * cascode['w']} L={cascode['l']} nf={RATIO * cascode['nf']}"]
+    for index, (on, off) in enumerate([("vdd", "0"), ("0", "vdd")]):
+        lines.append(f"XN{index} x {on} y{index} 0 {nfet} W={wn} L={switch['l']} nf={switch['fingers']}")
+        lines.append(f"XP{index} x {off} y{index} vdd {pfet} W={wp} L={switch['l']} nf={switch['fingers']}")
+        lines.append(f"Vy{index} y{index} 0 0.6")
+    lines += [".control", "ac lin 1 1meg 1meg", "let cnode = abs(imag(i(vx))) / (2 * pi * 1e6)",
+              "print cnode", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def switch_node(build, sizes, polarity):
+    folder = Path(build) / "pfd_cp" / "curves" / f"node_{polarity}"
+    output = run_ngspice(node_deck(sizes, polarity), folder)
+    line = next((line for line in output.splitlines() if line.strip().startswith("cnode")), None)
+    if line is None:
+        raise BenchError(f"no switch-node capacitance in {folder}")
+    return float(line.split("=")[1])
+
+
+def resistor_deck(length, process):
+    return "\n".join([f"* resistor L={length}", f".lib {LIBRARY} {process}",
+                      "Vr a 0 0.1", f"XR a 0 0 sky130_fd_pr__{RESISTOR} L={length} mult=1",
+                      ".control", "op", "let rdiv = 0.1 / abs(i(vr))", "print rdiv", ".endc", ".end"])
+
+
+def resistor_length(build, resistance):
+    """Length of a divider resistor of the given value at tt, from two lengths."""
+    process = corners()[0][1]
+    values = []
+    for length in (5.0, 10.0):
+        output = run_ngspice(resistor_deck(length, process), Path(build) / "pfd_cp" / "curves" / f"res_{length}")
+        values.append(float(next(line for line in output.splitlines()
+                                 if line.strip().startswith("rdiv")).split("=")[1]))
+    per_um = (values[1] - values[0]) / 5.0
+    ends = values[0] - 5.0 * per_um
+    return snap((resistance - ends) / per_um, 0.01)
+
+
+def size(build="build"):
+    sizes = {}
+
+    # headroom at VDD_MIN: the pfet side with CPOUT at the top, the nfet side at the bottom
+    up_room = VDD_MIN - CPOUT[1] - SWITCH_DROP - 2 * MARGIN
+    down_room = CPOUT[0] - SWITCH_DROP - 2 * MARGIN
+    sizes["headroom"] = {"up": up_room, "down": down_room}
+
+    # Monte Carlo: three 10 uA copies set Iup - Idn, shared equally in quadrature
+    sigma_total = MISMATCH_MC * MC_SHARE / 3
+    share = sigma_total / math.sqrt(3)
+    out = math.sqrt(1 + 1 / RATIO)
+    sizes["sigma"] = {"total_pct": sigma_total, "share_pct": share}
+
+    sizes["cascode_p"] = cascode_unit(build, "p", up_room * CASCODE_SHARE["p"] - BODY)
+    sizes["mirror_p"] = mirror_unit(build, "p", up_room / 2,
+                                    share, out, MODELS[MODEL["p"]][1])
+    sizes["cascode_n"] = cascode_unit(build, "n", down_room * CASCODE_SHARE["n"] - BODY)
+    sizes["mirror_n"] = mirror_unit(build, "n", down_room / 2, share, math.sqrt(2), BRANCH_LENGTH_MIN)
+
+    for polarity in "pn":
+        mirror = sizes[f"mirror_{polarity}"]
+        mirror["vds"] = worst(build, polarity, mirror["l"], mirror["density"], "vdsat") + MARGIN + SHIFT[polarity]
+        sizes[f"bias_{polarity}"] = bias_diode(build, polarity, mirror, sizes[f"cascode_{polarity}"],
+                                               mirror["vds"])
+
+    sizes["switch"] = switch_size(build)
+
+    # dummy node: stiff against a 30 ps error, held by a divider at half the supply
+    nodes = {polarity: switch_node(build, sizes, polarity) for polarity in "pn"}
+    stiff = DUMMY_STIFFNESS * max(nodes.values())
+    side = min(MIM_SIDE_MAX, ceil_to(math.sqrt(stiff / MIM_DENSITY), 0.5))
+    length = ceil_to(stiff / (MIM_DENSITY * side), 0.5)
+    thevenin = DUMMY_SHIFT / (ICP * 1.1)
+    sizes["dummy"] = {"c_up": nodes["p"], "c_down": nodes["n"], "c_wanted": stiff, "cap_w": side,
+                      "cap_l": length, "thevenin": thevenin,
+                      "res_l": resistor_length(build, 2 * thevenin)}
+
+    # charge budget of a zero-error cycle, and the static offset of a fixed dummy node
+    budget = (CHARGE_GAIN - 0.70) * ICP_FLOOR * ERROR_TIME
+    sizes["charge"] = {"budget_fc": budget * 1e15,
+                       "offset_fc_per_10mv": (nodes["p"] + nodes["n"]) * 0.01 * 1e15,
+                       "gain_loss": max(nodes.values()) / (stiff + max(nodes.values()))}
+
+    logic, driver = GATE_SIZES[0], GATE_SIZES[1]
+    sizes["logic"] = gate_name("inv", *logic).removeprefix("inv_")
+    sizes["driver"] = gate_name("inv", *driver).removeprefix("inv_")
+    sizes["delay_stages"] = DELAY_STAGES
+    return sizes
+
+
+def tcl(sizes):
+    lines = ["# Generated by designs/pfd_cp/sizing.py; do not edit."]
+
+    def put(key, value):
+        lines.append(f"set sizes({key}) {value}")
+
+    put("logic", sizes["logic"])
+    put("driver", sizes["driver"])
+    put("delay_stages", sizes["delay_stages"])
+    put("switch", sizes["switch"]["name"].removeprefix("switch_"))
+    for name in ("mirror_p", "cascode_p", "mirror_n", "cascode_n", "bias_p", "bias_n"):
+        for key in ("w", "l", "nf"):
+            put(f"{name}_{key}", sizes[name][key])
+    put("ratio", RATIO)
+    dummy = sizes["dummy"]
+    put("cap_w", dummy["cap_w"])
+    put("cap_l", dummy["cap_l"])
+    put("res_l", dummy["res_l"])
+    return "\n".join(lines) + "\n"
+
+
+def assumptions(sizes, netlist="build/spice/pfd_cp.spice"):
+    """What the operating-point check holds the schematic to."""
+    pfet, nfet = f"sky130_fd_pr__{MODEL['p']}", f"sky130_fd_pr__{MODEL['n']}"
+    UNITS = range(1, RATIO + 1)
+
+    def device(name, path, model, role):
+        return {"name": name, "path": path, "model": model, "role": role, "margin": MARGIN}
+
+    def branch(name, path, model, current, tolerance=PUMP_TOLERANCE):
+        return {"name": name, "path": path, "model": model, "current": current,
+                "tolerance": tolerance}
+
+    return {
+        "netlist": netlist,
+        "harness": ["Xbias IREF PBIAS CASCN CASCP VDD 0 bias",
+                    "Xpump UP UPB DN DNB CPOUT IREF PBIAS CASCN CASCP VDD 0 pump",
+                    "Iref VDD IREF 10u"],
+        "supply": "VDD",
+        "sweep": {"node": "CPOUT", "from": CPOUT[0], "to": CPOUT[1], "step": 0.05},
+        "states": {"up": {"UP": 1, "UPB": 0, "DN": 0, "DNB": 1},
+                   "dn": {"UP": 0, "UPB": 1, "DN": 1, "DNB": 0}},
+        "devices": [
+            *(device(f"UP source {unit}", f"xpump.xmu{unit}", pfet, "source") for unit in UNITS),
+            *(device(f"UP cascode {unit}", f"xpump.xcu{unit}", pfet, "cascode") for unit in UNITS),
+            *(device(f"DN sink {unit}", f"xpump.xmd{unit}", nfet, "source") for unit in UNITS),
+            *(device(f"DN cascode {unit}", f"xpump.xcd{unit}", nfet, "cascode") for unit in UNITS),
+            device("IREF diode", "xbias.xmi", nfet, "source"),
+            device("IREF cascode", "xbias.xci", nfet, "cascode"),
+            device("10 uA branch", "xbias.xmb", nfet, "source"),
+            device("10 uA branch cascode", "xbias.xcb", nfet, "cascode"),
+            device("pfet diode", "xbias.xmp", pfet, "source"),
+            device("pfet diode cascode", "xbias.xcp", pfet, "cascode"),
+        ],
+        "branches": [
+            *(branch(f"UP source {unit}", f"xpump.xmu{unit}", pfet, IREF) for unit in UNITS),
+            *(branch(f"DN sink {unit}", f"xpump.xmd{unit}", nfet, IREF) for unit in UNITS),
+            branch("10 uA branch", "xbias.xmb", nfet, IREF),
+            branch("pfet diode", "xbias.xmp", pfet, IREF),
+            branch("pfet cascode bias", "xbias.xpb", pfet, IREF, BIAS_TOLERANCE),
+            branch("nfet cascode bias", "xbias.xnb", nfet, IREF, BIAS_TOLERANCE),
+        ],
+        "amplifiers": [],
+    }
+
+
+def report(sizes):
+    rows = ["| Device | W (um) | L (um) | Fingers | Density (nA/sq) |", "|---|---|---|---|---|"]
+    for name in ("mirror_p", "cascode_p", "bias_p", "mirror_n", "cascode_n", "bias_n"):
+        unit = sizes[name]
+        rows.append(f"| {name.replace('_', ' ')} unit | {unit['w']} | {unit['l']} | {unit['nf']} | "
+                    f"{unit['density'] * 1e9:.1f} |")
+    switch, dummy, charge = sizes["switch"], sizes["dummy"], sizes["charge"]
+    lines = ["<!-- Generated by designs/pfd_cp/sizing.py; do not edit. -->", "", *rows, "",
+             f"- Headroom for two devices at {VDD_MIN} V: UP {sizes['headroom']['up']:.3f} V, "
+             f"DN {sizes['headroom']['down']:.3f} V, after {SWITCH_DROP * 1e3:.0f} mV of switch and "
+             f"{MARGIN * 1e3:.0f} mV of margin a device.",
+             f"- Monte Carlo: {sizes['sigma']['share_pct']:.2f} % sigma a copy; pfet mirror "
+             f"{sizes['mirror_p']['sigma_pct']:.2f} %, nfet mirror {sizes['mirror_n']['sigma_pct']:.2f} % "
+             f"(gm/Id {sizes['mirror_p']['gm_id']:.1f} and {sizes['mirror_n']['gm_id']:.1f} per volt).",
+             f"- Switch: {switch['name']}, {switch['ron_square']:.0f} ohm a square for the pfet at "
+             f"{CPOUT[1]} V.",
+             f"- Switch nodes: UP {dummy['c_up'] * 1e15:.1f} fF, DN {dummy['c_down'] * 1e15:.1f} fF; dummy "
+             f"node {dummy['c_wanted'] * 1e12:.2f} pF wanted, a MIM of "
+             f"{dummy['cap_w']} by {dummy['cap_l']} um; divider {dummy['thevenin'] / 1e3:.2f} kohm Thevenin, "
+             f"{RESISTOR} of L = {dummy['res_l']} um each side.",
+             f"- Charge budget of a zero-error cycle at g = {CHARGE_GAIN}: {charge['budget_fc']:.3f} fC. "
+             f"A dummy node 10 mV from CPOUT costs {charge['offset_fc_per_10mv']:.2f} fC a cycle; the "
+             f"gain loss of the shared node is {charge['gain_loss'] * 100:.1f} %."]
+    return "\n".join(lines) + "\n"
+
+
+def primitives(sizes, build):
+    """The library subcircuits that the sheets instantiate, written under build/spice."""
+    logic = GATE_SIZES[0]
+    cells = [gate(kind, *logic, build=build) for kind in ("inv", "nand2", "nand3", "nand4", "mux2")]
+    cells.append(gate("inv", *GATE_SIZES[1], build=build))
+    switch = sizes["switch"]
+    cells.append(switch_pair(switch["w"], switch["l"], switch["fingers"], switch["ratio"], build=build))
+    for cell in cells:
+        cell.write(build)
+
+
+def main(argv):
+    build = Path(argv[1] if len(argv) > 1 else "build")
+    sizes = size(build)
+    primitives(sizes, build)
+    folder = build / "pfd_cp"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sizes.tcl").write_text(tcl(sizes))
+    (folder / "sizes.json").write_text(json.dumps(sizes, indent=2, default=str) + "\n")
+    (folder / "assumptions.json").write_text(json.dumps(assumptions(sizes), indent=2) + "\n")
+    (folder / "sizing.md").write_text(report(sizes))
+    print(report(sizes))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

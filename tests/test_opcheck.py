@@ -1,0 +1,397 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from bakeplate import opcheck
+from bakeplate.bench import read_figures, run_ngspice
+from bakeplate.opcheck import (CheckError, Point, Table, evaluate, load_assumptions, main,
+                               read_run)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+STAND_IN = CASES / "opcheck_stand_in.json"
+LIMITS = CASES / "opcheck_limits.toml"
+TT = Point("tt", 27.0, 1.2)
+CROSSING = Point(*opcheck.CROSSING)
+GUARD = 0.05
+
+
+@pytest.fixture(scope="module")
+def stand_in(tmp_path_factory):
+    """The stand-in checked once from the command line, with its runs read back."""
+    folder = tmp_path_factory.mktemp("opcheck")
+    run = subprocess.run(
+        [sys.executable, "-m", "bakeplate.opcheck", str(STAND_IN), "--limits", str(LIMITS),
+         "--out", str(folder / "runs"), "--table", str(folder / "table.md")],
+        cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assumptions = load_assumptions(STAND_IN)
+    runs = {}
+    for state in assumptions.states:
+        runs[(TT, state)] = read_run(assumptions, TT, state,
+                                     folder / "runs" / f"{TT.folder}_{state}")
+        runs[("crossing", state)] = read_run(
+            assumptions, CROSSING, state, folder / "runs" / f"crossing_{CROSSING.folder}_{state}")
+    return SimpleNamespace(status=run.returncode, lines=run.stdout.splitlines(), folder=folder,
+                           assumptions=assumptions, runs=runs)
+
+
+def run_folders(stand_in):
+    return [stand_in.folder / "runs" / f"{TT.folder}_{state}"
+            for state in stand_in.assumptions.states]
+
+
+def raw(folder, prefix, path):
+    """Columns of the data file that holds one device, read apart from the check's own reader."""
+    for data in sorted(folder.glob(f"{prefix}*.txt")):
+        lines = data.read_text().split("\n")
+        header = lines[0].split()
+        if header[1].startswith(f"@m.{path}."):
+            rows = [[float(text) for text in line.split()] for line in lines[1:] if line.strip()]
+            columns = {name.split("[")[-1].rstrip("]"): [row[index] for row in rows]
+                       for index, name in enumerate(header) if index}
+            columns["sweep"] = [row[0] for row in rows]
+            return columns
+    raise AssertionError(f"no data file holds {path}")
+
+
+def least_headroom(stand_in, path):
+    columns = [raw(folder, "sweep_", path) for folder in run_folders(stand_in)]
+    return min(abs(vds) - abs(vdsat)
+               for column in columns for vds, vdsat in zip(column["vds"], column["vdsat"]))
+
+
+def device(stand_in, path):
+    return next(item for item in stand_in.assumptions.devices if item.path == path)
+
+
+def branch(stand_in, path):
+    return next(item for item in stand_in.assumptions.branches if item.path == path)
+
+
+def judge(stand_in, **changes):
+    """The stand-in's tt runs judged with changed assumptions, without running ngspice again."""
+    return evaluate(replace(stand_in.assumptions, **changes), [TT], stand_in.runs, {})
+
+
+def table(report, title):
+    return next(block for block in report.blocks
+                if isinstance(block, Table) and block.title.startswith(title))
+
+
+def row(report, title, name):
+    found = table(report, title)
+    return dict(zip(found.headers, next(line for line in found.rows if line[0] == name)))
+
+
+def write(tmp_path, data, name="assumptions.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(data))
+    return path
+
+
+def one_state(**changes):
+    data = json.loads(STAND_IN.read_text())
+    data["states"] = {"out": data["states"]["out"]}
+    data.update(changes)
+    return data
+
+
+def check_cli(tmp_path, capsys, assumptions, limits=LIMITS):
+    status = main([str(assumptions), "--limits", str(limits), "--out", str(tmp_path / "runs")])
+    return status, capsys.readouterr().out.splitlines()
+
+
+def failed(status, lines, reason):
+    assert status == 1
+    assert lines[-1] == "OPCHECK FAIL"
+    assert [line for line in lines if line.startswith("OPCHECK")] == ["OPCHECK FAIL"]
+    assert any(reason in line for line in lines), "\n".join(lines)
+
+
+# the stand-in from the command line
+
+def test_stand_in_passes_with_the_crossing_printed(stand_in):
+    lines = stand_in.lines
+    assert stand_in.status == 0, "\n".join(lines)
+    assert lines[-1] == "OPCHECK PASS"
+    assert [line for line in lines if line.startswith("OPCHECK")] == ["OPCHECK PASS"]
+    assert any("Resistor and capacitor corners are not" in line for line in lines)
+
+    # only the crossing misses, and it never gates
+    crossing = lines.index("Crossing ss -40 C 1.1 V (not gating)")
+    assert not any(line.endswith("FAIL") for line in lines[:-1])
+    assert any(line.endswith("misses") and "follower" in line for line in lines[crossing:])
+    assert any(line.endswith("misses") and "sink cascode" in line for line in lines[crossing:])
+    assert any("on 0.630-0.635 V" in line for line in lines[crossing:])
+
+
+def test_markdown_table(stand_in):
+    text = (stand_in.folder / "table.md").read_text().splitlines()
+    assert "Generated by bakeplate.opcheck" in text[0]
+    assert "tests/cases/opcheck_stand_in.json" in text[0]
+    cascode = next(line for line in text if line.startswith("| sink cascode | xsink.xc |"))
+    assert cascode.count(" | ") == 11
+    assert "| follower | ss -40 C 1.1 V | out | xfollow.xt | on 0.630-0.635 V |" in "\n".join(text)
+    assert text[-1] == "OPCHECK PASS"
+
+
+# limits
+
+def test_device_just_inside_and_past_its_margin(stand_in):
+    measured = least_headroom(stand_in, "xsink.xc")
+    cascode = device(stand_in, "xsink.xc")
+    others = [item for item in stand_in.assumptions.devices if item is not cascode]
+
+    inside = judge(stand_in, devices=[replace(cascode, margin=measured - 0.003)] + others)
+    assert inside.passed, inside.failures
+    assert row(inside, "Devices", "sink cascode")["|Vds| - Vdsat"] == f"{measured * 1e3:.1f} mV"
+
+    past = judge(stand_in, devices=[replace(cascode, margin=measured + 0.003)] + others)
+    assert not past.passed
+    assert len(past.failures) == 1 and past.failures[0].startswith("sink cascode (xsink.xc)")
+    assert "state out, CPOUT 0.350 V" in past.failures[0]
+    assert past.verdict == "OPCHECK FAIL"
+
+
+def test_branch_just_inside_and_past_its_tolerance(stand_in):
+    currents = [abs(value) for folder in run_folders(stand_in)
+                for value in raw(folder, "sweep_", "xsink.xs")["id"]]
+    sink = branch(stand_in, "xsink.xs")
+    others = [item for item in stand_in.assumptions.branches if item is not sink]
+
+    # below nominal
+    error = max(abs(value / sink.current - 1) for value in currents)
+    for tolerance, passes in ((error + 0.002, True), (error - 0.002, False)):
+        report = judge(stand_in, branches=[replace(sink, tolerance=tolerance)] + others)
+        assert report.passed is passes, report.failures
+
+    # above nominal, with the nominal set so the largest current sits at the top of 10 %
+    for scale, passes in ((1.002, True), (0.998, False)):
+        nominal = max(currents) / 1.1 * scale
+        report = judge(stand_in, branches=[replace(sink, current=nominal, tolerance=0.1)] + others)
+        assert report.passed is passes, report.failures
+        if not passes:
+            assert f"is {(1.1 / scale - 1) * 100:+.2f} %" in report.failures[0]
+
+
+def test_band_edge_against_relied_range_and_guard(stand_in):
+    follower = stand_in.assumptions.amplifiers[0]
+    edges = set()
+    for folder in run_folders(stand_in):
+        tail = raw(folder, "amplifier0_", "xfollow.xt")
+        saturated = [abs(vds) - abs(vdsat) >= 0 for vds, vdsat in zip(tail["vds"], tail["vdsat"])]
+        edges |= {tail["sweep"][index] for index in range(1, len(saturated))
+                  if saturated[index] and not saturated[index - 1]}
+    assert len(edges) == 1
+    edge = edges.pop()
+
+    outside = judge(stand_in, amplifiers=[replace(follower, relied=(edge + GUARD + 0.002, 0.85))])
+    assert outside.passed, outside.failures
+    inside = judge(stand_in, amplifiers=[replace(follower, relied=(edge + GUARD - 0.002, 0.85))])
+    assert not inside.passed
+    assert all("follower: tail xfollow.xt edge on" in failure for failure in inside.failures)
+    assert len(inside.failures) == len(stand_in.assumptions.states)
+
+    # a tail that is never saturated has no edge and still fails
+    starved = judge(stand_in, amplifiers=[replace(follower, margin=1.0)])
+    assert not starved.passed
+    assert "no tail saturated" in starved.failures[0]
+
+    assert judge(stand_in, amplifiers=[]).passed
+
+
+def test_worst_device_in_both_orders(stand_in):
+    cascode = replace(device(stand_in, "xsink.xc"), margin=0.0)
+    bias = device(stand_in, "xbias.xpm")
+    # the bias pfet has far more headroom, but its margin leaves it the least slack
+    bias = replace(bias, margin=least_headroom(stand_in, "xbias.xpm") - 0.005)
+
+    for devices in ([cascode, bias], [bias, cascode]):
+        for states in (["out", "dummy"], ["dummy", "out"]):
+            order = {state: stand_in.assumptions.states[state] for state in states}
+            report = judge(stand_in, devices=devices, states=order)
+            assert report.passed, report.failures
+            least = next(block for block in report.blocks
+                         if isinstance(block, str) and block.startswith("Least slack"))
+            assert least.startswith("Least slack: cascode bias (xbias.xpm), 5.0 mV over")
+            found = row(report, "Devices", "sink cascode")
+            headroom = least_headroom(stand_in, "xsink.xc")
+            assert found["|Vds| - Vdsat"] == f"{headroom * 1e3:.1f} mV"
+            assert (found["State"], found["CPOUT"]) == ("out", "0.350 V")
+
+
+# what it cannot decide
+
+def test_unknown_device_path_fails(tmp_path, capsys):
+    data = one_state()
+    data["devices"][1]["path"] = "xsink.xnone"
+    status, lines = check_cli(tmp_path, capsys, write(tmp_path, data))
+    failed(status, lines, "no vector @m.xsink.xnone.msky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_garbled_value_fails(tmp_path, capsys, monkeypatch):
+    real = opcheck.run_ngspice
+
+    def planted(deck, folder, timeout=300):
+        output = real(deck, folder, timeout)
+        data = Path(folder) / "sweep_1.txt"
+        lines = data.read_text().split("\n")
+        lines[3] = lines[3].replace("e-01", "e-0x", 1)
+        data.write_text("\n".join(lines))
+        return output
+
+    monkeypatch.setattr(opcheck, "run_ngspice", planted)
+    status, lines = check_cli(tmp_path, capsys, write(tmp_path, one_state()))
+    failed(status, lines, "sweep_1.txt:4: unreadable value")
+
+
+@pytest.mark.parametrize("plant, reason", [
+    (lambda lines: lines[:2] + [lines[2].replace(lines[2].split()[2], "nan")] + lines[3:],
+     "value not finite"),
+    (lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
+    (lambda lines: lines[:1], "0 sweep steps, expected 11"),
+    (lambda lines: [], "does not name"),
+])
+def test_unreadable_run_fails(stand_in, tmp_path, plant, reason):
+    folder = tmp_path / "run"
+    shutil.copytree(run_folders(stand_in)[0], folder)
+    data = folder / "sweep_0.txt"
+    data.write_text("\n".join(plant(data.read_text().split("\n"))))
+    with pytest.raises(CheckError, match=reason):
+        read_run(stand_in.assumptions, TT, "out", folder)
+
+
+@pytest.mark.parametrize("harness, reason", [
+    (["Xnone CPOUT 0 opcheck_nothing"], "Error: unknown subckt"),
+    (["Ifloat 0 FLOAT 1u", "Cfloat FLOAT 0 1p"], "singular matrix"),
+])
+def test_ngspice_error_or_no_convergence_fails(tmp_path, capsys, harness, reason):
+    data = one_state()
+    data["harness"] += harness
+    status, lines = check_cli(tmp_path, capsys, write(tmp_path, data))
+    failed(status, lines, reason)
+    assert not any(line.startswith("Devices:") for line in lines)
+
+
+@pytest.mark.parametrize("log, reason", [
+    (" Reference value :  3.50000e-01\rError: no such vector @m.xa.mb[vds]\n",
+     "no vector @m.xa.mb"),
+    ("Warning: source stepping failed\nNote: Transient op started\n", "source stepping failed"),
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", "Transient op"),
+    ("doAnalyses: iteration limit reached\ndc simulation(s) aborted\n", "iteration limit"),
+    ("Error: Timestep too small\n", "Timestep too small"),
+])
+def test_log_trouble_fails(log, reason):
+    with pytest.raises(CheckError, match=re.escape(reason)):
+        opcheck.explain("Note: No compatibility mode selected!\n" + log, TT, "out", "run")
+    opcheck.explain("Note: No compatibility mode selected!\nNo. of Data Rows : 11\n", TT, "out",
+                    "run")
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    failed(*check_cli(tmp_path, capsys, tmp_path / "absent.json"), "no such assumptions file")
+    data = one_state(netlist="tests/cases/opcheck_absent.spice")
+    failed(*check_cli(tmp_path, capsys, write(tmp_path, data)), "no such netlist")
+    failed(*check_cli(tmp_path, capsys, STAND_IN, tmp_path / "absent.toml"), "no such limits file")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(STAND_IN.read_text()[:-20])
+    failed(*check_cli(tmp_path, capsys, garbled), "not JSON")
+
+
+@pytest.mark.parametrize("path", [
+    ("netlist",), ("harness",), ("supply",), ("sweep", "step"), ("states",),
+    ("devices", 0, "margin"), ("branches", 1, "tolerance"), ("amplifiers", 0, "relied"),
+    ("amplifiers", 0, "tails", 0, "model"), ("amplifiers",),
+])
+def test_missing_key_fails(tmp_path, capsys, path):
+    data = one_state()
+    parent = data
+    for key in path[:-1]:
+        parent = parent[key]
+    del parent[path[-1]]
+    status, lines = check_cli(tmp_path, capsys, write(tmp_path, data))
+    failed(status, lines, f"missing key {path[-1]!r}")
+
+
+@pytest.mark.parametrize("sweep, reason", [
+    ({"node": "CPOUT", "from": 0.85, "to": 0.35, "step": 0.05}, "empty sweep"),
+    ({"node": "CPOUT", "from": 0.35, "to": 0.85, "step": 0}, "empty sweep"),
+    ({"node": "CPOUT", "from": 0.35, "to": 0.85, "step": 0.03}, "do not land"),
+])
+def test_empty_sweep_fails(tmp_path, capsys, sweep, reason):
+    status, lines = check_cli(tmp_path, capsys, write(tmp_path, one_state(sweep=sweep)))
+    failed(status, lines, reason)
+
+
+def test_amplifier_sweep_short_of_its_guard_fails(tmp_path, capsys):
+    data = one_state()
+    data["amplifiers"][0]["to"] = 0.85
+    failed(*check_cli(tmp_path, capsys, write(tmp_path, data)), "does not cover 0.6 to 0.9 V")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "no [[corner]] tables"),
+    ('[[corner]]\nprocess = "tt"\n[[spec]]\nat = {vdd = [1.2]}\n', "missing key 'temp'"),
+    ('[[corner]]\ntemp = 27\n[[spec]]\nat = {vdd = [1.2]}\n', "missing key 'process'"),
+    ('[[corner]]\nprocess = "xx"\ntemp = 27\n[[spec]]\nat = {vdd = [1.2]}\n', "no section 'xx'"),
+    ('[[corner]]\nprocess = "tt"\ntemp = "hot"\n[[spec]]\nat = {vdd = [1.2]}\n', "not a number"),
+    ('[[corner]]\nprocess = "tt"\ntemp = 27\n[[spec]]\nname = "icp"\n', "no row gives supplies"),
+    ('[[corner]]\nprocess = "tt"\ntemp = 27\n[[spec]]\nat = {vdd = ["1.2"]}\n', "not a number"),
+    ('[[corner]]\nprocess = "tt"\ntemp = 27\n[[spec]]\nat = {vdd = []}\n', "lists nothing"),
+    ('[[corner]\nprocess = "tt"\n', "not TOML"),
+])
+def test_unreadable_limits_fail(tmp_path, capsys, text, reason):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    failed(*check_cli(tmp_path, capsys, STAND_IN, limits), reason)
+
+
+def test_locked_limits_give_nine_points():
+    points = opcheck.load_points(ROOT / "signoff" / "pfd_cp.limits.toml", opcheck.library_file())
+    assert [str(point) for point in points] == [
+        f"{corner} {vdd} V" for corner in ("tt 27 C", "ss 100 C", "ff -40 C")
+        for vdd in ("1.1", "1.2", "1.3")]
+
+
+# the figures themselves
+
+def test_vdsat_against_hand_calculation(stand_in):
+    # The kit's Vdsat is (Vgs - Vth) / Abulk, so the bulk factor n = 1 + gmbs / gm is taken
+    # into the hand figure. The plain 2 Id / gm reads 17 % to 21 % high on these devices.
+    reported = row(judge(stand_in), "Devices", "cascode bias")
+    vdsat = float(reported["Vdsat"].split()[0]) * 1e-3
+    run = stand_in.runs[(TT, reported["State"])]
+    step = run.steps.index(float(reported["CPOUT"].split()[0]))
+    figures = {name: values[step]
+               for name, values in run.values[("xbias.xpm", "sky130_fd_pr__pfet_01v8_lvt")].items()}
+    assert figures["gm"] / abs(figures["id"]) < 12
+    hand = 2 * abs(figures["id"]) / (figures["gm"] + figures["gmbs"])
+    assert vdsat == pytest.approx(hand, rel=0.2)
+    assert abs(figures["vdsat"]) == pytest.approx(vdsat, abs=5e-5)
+
+
+def test_dc_sweep_vectors_match_an_op(stand_in, tmp_path):
+    assumptions = stand_in.assumptions
+    deck = opcheck.deck(assumptions, TT, "out", opcheck.library_file())
+    deck = deck.replace("Vopcheck_sweep CPOUT 0 0.35", "Vopcheck_sweep CPOUT 0 0.6")
+    deck = deck[:deck.index(".control")]
+    key = ("xsink.xc", "sky130_fd_pr__nfet_01v8_lvt")
+    lines = [".control", "op"]
+    for name in ("vds", "vdsat", "id"):
+        lines += [f"let op_{name} = {opcheck.vector(key, name)}", f"print op_{name}"]
+    output = run_ngspice(deck + "\n".join(lines + [".endc", ".end", ""]), tmp_path / "op")
+
+    run = stand_in.runs[(TT, "out")]
+    step = min(range(len(run.steps)), key=lambda index: abs(run.steps[index] - 0.6))
+    for name in ("vds", "vdsat", "id"):
+        value, = read_figures(output, f"op_{name}")
+        assert run.values[key][name][step] == pytest.approx(value, rel=1e-4)
+    assert math.isclose(run.steps[step], 0.6, abs_tol=1e-9)

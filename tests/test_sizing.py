@@ -1,0 +1,88 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from bakeplate.bench import read_figures, run_ngspice
+from designs.pfd_cp import sizing
+
+ROOT = Path(__file__).parent.parent
+SIZES = ROOT / "build" / "pfd_cp" / "sizes.json"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    if not SIZES.exists():
+        pytest.fail(f"{SIZES} is not built (make schematic)")
+    return json.loads(SIZES.read_text())
+
+
+def test_lengths_keep_their_floors(sizes):
+    for name in ("mirror_p", "cascode_p", "bias_p"):
+        assert sizes[name]["l"] >= 0.35
+    assert sizes["switch"]["l"] >= 0.35
+    # the nfet into the pfet diode is a mirror_n unit, so half its length is still legal
+    assert sizes["mirror_n"]["l"] >= 2 * 0.15 and sizes["mirror_n"]["l"] >= 0.5
+
+
+def test_no_finger_is_wider_than_the_limit(sizes):
+    for name in ("mirror_p", "cascode_p", "bias_p", "mirror_n", "cascode_n", "bias_n"):
+        unit = sizes[name]
+        assert unit["w"] / unit["nf"] <= sizing.FINGER_MAX
+
+
+def test_dummy_node_is_stiff(sizes):
+    dummy = sizes["dummy"]
+    drawn = sizing.MIM_DENSITY * dummy["cap_w"] * dummy["cap_l"]
+    assert drawn >= sizing.DUMMY_STIFFNESS * max(dummy["c_up"], dummy["c_down"])
+
+
+def test_monte_carlo_share_by_hand(sizes):
+    # sigma of a 1:5 copy = gm/Id x A_vt / sqrt(W L) x sqrt(1 + 1/5)
+    unit = sizes["mirror_p"]
+    hand = unit["gm_id"] * unit["avt"] / math.sqrt(unit["w"] * unit["l"]) * math.sqrt(1.2) * 100
+    assert unit["sigma_pct"] == pytest.approx(hand, rel=1e-6)
+    assert unit["sigma_pct"] <= sizes["sigma"]["share_pct"] * 1.01
+
+
+def test_charge_budget_by_hand(sizes):
+    # (0.97 - 0.70) x 45 uA x 30 ps
+    assert sizes["charge"]["budget_fc"] == pytest.approx(0.3645, abs=1e-4)
+
+
+def test_divider_resistor_by_a_second_run(tmp_path, sizes):
+    length = sizes["dummy"]["res_l"]
+    output = run_ngspice(sizing.resistor_deck(length, "tt"), tmp_path)
+    resistance = read_figures(output, "rdiv")[0]
+    assert resistance == pytest.approx(2 * sizes["dummy"]["thevenin"], rel=0.02)
+
+
+def test_switch_node_by_a_ramp(tmp_path, sizes):
+    """The switch node's capacitance again, from the current of ramps through 0.6 V at 1 and
+    2 V/us, read as they cross 0.6 V. The difference drops the cascode's dc current."""
+    currents = []
+    for rate in (1, 2):
+        deck = sizing.node_deck(sizes, "p")
+        deck = deck.replace("Vx x 0 dc 0.6 ac 1", f"Vx x 0 PWL(0 {0.6 - 0.05 * rate} 100n {0.6 + 0.05 * rate})")
+        deck = deck.replace("ac lin 1 1meg 1meg", "tran 0.1n 100n")
+        deck = deck.replace("let cnode = abs(imag(i(vx))) / (2 * pi * 1e6)",
+                            "meas tran cnode find i(vx) at=50n")
+        currents.append(read_figures(run_ngspice(deck, tmp_path / str(rate)), "cnode")[0])
+    ramp = abs(currents[1] - currents[0]) / 1e6
+    assert ramp == pytest.approx(sizes["dummy"]["c_up"], rel=0.1)
+
+
+@pytest.mark.parametrize("text", ["", "garbled\n", "1 2 3\n"])
+def test_garbled_curve_fails(tmp_path, text):
+    path = tmp_path / "curve.txt"
+    path.write_text(text)
+    with pytest.raises(Exception):
+        sizing.read_curve(path)
+
+
+def test_no_corner_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(ValueError):
+        sizing.corners(path)

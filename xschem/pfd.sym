@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -60 80 60 {}
+T {@symname} 0 -90 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}
+L 4 -100 -20 -80 -20 {}
+T {REF} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+T {DIV} -75 14 0 0 0.2 0.2 {}
+L 4 80 -20 100 -20 {}
+T {UP} 75 -26 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+T {DN} 75 14 0 1 0.2 0.2 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+T {VDD} 4 -58 0 0 0.2 0.2 {}
+T {VSS} 4 46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=REF dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=DIV dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=UP dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=DN dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
