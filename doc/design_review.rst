@@ -71,8 +71,12 @@ affects a record.
      - REF sets UP, DIV sets DN and the reset clears both. The bench drives two
        REF edges, reads Iup, then two DIV edges, reads Idn, and the dead-zone
        charge is taken from the second cycle.
-     - Waits for the PFD and the pump bench (``plan:schematic:pfd_cp``,
-       ``plan:bench:pump``).
+     - ``benches/pump.sp``; ``tests/test_pump_bench.py`` (from idle, UP held
+       and DN held at time zero, a pump with no reset reads 216 %, and the read
+       windows lie inside the held states);
+       ``tests/test_pump_bench_pfd.py`` (the bench on the schematic's detector
+       from both start states). The dead-zone part waits for
+       ``plan:bench:deadzone``.
    * - DR6
      - With no locked pending list, a met row that later misses can be put
        back on the project's list, turning FAIL into OPEN.
@@ -124,8 +128,10 @@ affects a record.
        to 0.55 V where neither half conducts.
      - high
      - Replaced by the fix of DR17.
-     - Waits for the pump amplifiers and the operating-point check
-       (``plan:check:operating_point``).
+     - The block has no amplifier: the dummy node is a fixed divider
+       (pump design notes, section Dummy node). The band-edge sweep of
+       ``bakeplate/opcheck.py`` is tested on a stand-in follower in
+       ``tests/test_opcheck.py``.
    * - DR12
      - Default tolerances allow 4 fC over a 4 us integral against a 1.5 fC
        signal, and 0.6 mV on 0.6 V against a 1 mV limit.
@@ -144,16 +150,19 @@ affects a record.
      - The DN sink has a fixed part of at least 40 uA and a trimmed part of at
        most 20 uA, and the recovery row needs 25 uA pulling back from each
        rail.
-     - Waits for the matching loop and the recovery bench
-       (``plan:schematic:pfd_cp``, ``plan:bench:recovery``,
-       ``pfd_cp:spec:recovery``).
+     - The plain pump met the mismatch row, so no matching loop was drawn.
+       ``benches/recovery.sp`` with ``tests/test_pump_bench.py::test_recovery*``
+       (a sink trimmed off at VDD reads near 0 and below 25). The recovery row
+       reads at least 50.2 uA at all nine points on the schematic.
    * - DR14
      - The budget points 0.35, 0.6 and 0.85 V all pass while neither input
        pair conducts at 0.5 V.
      - high
      - Replaced by the fix of DR17. The full pump bench still runs at the ss,
        -40 C, 1.1 V crossing.
-     - Waits for the crossing runs (``plan:study:crossings``).
+     - The full pump bench ran once at ss, -40 C, 1.1 V: mismatch 5.92 %,
+       a miss listed under ``plan:study:crossings``. The other crossings
+       wait for that study.
    * - DR15
      - A charge window ending 200 ns after the reset counts 0.2 fC of a 1 nA
        idle current, so net_ratio reads 0.87 where the whole period gives
@@ -169,8 +178,11 @@ affects a record.
      - The dummy node holds at least 30 times the larger switch node's
        capacitance, or UP and DN each get a dummy node and driver. The sizing
        code computes both capacitances.
-     - Waits for the sizing code and the dead-zone bench
-       (``plan:sizing:pfd_cp``, ``plan:bench:deadzone``).
+     - ``designs/pfd_cp/sizing.py`` computes 134 fF (UP) and 101 fF (DN)
+       and draws 4.0 pF, checked by
+       ``tests/test_sizing.py::test_dummy_node_is_stiff`` and against a ramp
+       in ``test_switch_node_by_a_ramp``. The gain is measured by the
+       dead-zone bench (``plan:bench:deadzone``).
    * - DR17
      - Diode-connected lvt devices need 1.33 V together at ss, -40 C, so points
        at 0.45, 0.5 and 0.55 V fail every run, while a narrower band can fall
@@ -179,11 +191,16 @@ affects a record.
      - The sizing states each amplifier's relied-on CPOUT range, and the
        operating-point check finds band edges in 5 mV steps at every locked
        corner and supply. Outside the range the amplifier settles safely.
-     - Waits for the operating-point check (``plan:check:operating_point``).
+     - ``bakeplate/opcheck.py`` in ``make test``;
+       ``tests/test_opcheck.py`` (an edge just inside and just outside the
+       range plus 50 mV, a crossing that never gates). The block lists no
+       amplifier, so no range is relied on.
    * - DR18
      - At ss, 100 C, 1.1 V with Icp of 47 uA and Q0 of -0.44 fC, inside a
        fixed 0.45 fC budget, net_ratio is 0.69.
      - high
      - The budget is abs(Q0) <= (g - 0.70) x 45 uA x 30 ps with g the smaller
        measured small-error gain.
-     - Waits for the sizing code (``plan:sizing:pfd_cp``).
+     - ``designs/pfd_cp/sizing.py`` holds the budget at g = 0.97, 0.36 fC,
+       checked by hand in ``tests/test_sizing.py::test_charge_budget_by_hand``.
+       Q0 itself waits for the dead-zone bench.

@@ -51,7 +51,22 @@ The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
 ## Commands
 
     make        # install the Python packages, build every layout and netlist, then signoff run
-    make test   # the same set-up, the unit tests and the ring check, then signoff run (CI runs this)
+    make test   # the same set-up, the unit tests, the ring and operating-point checks, then signoff run (CI runs this)
+
+Two more targets serve the block while it is designed:
+
+    make opcheck        # every source and cascode of the pump against its operating point
+    make mc SAMPLES=N   # the Monte Carlo bench with N samples, outside CI
+
+## The PFD and charge pump
+
+The block (`pfd_cp`) is drawn in xschem (`xschem/`) and sized by
+`designs/pfd_cp/sizing.py`, which writes the sizes that the sheets read.
+`make schematic` netlists it to `build/spice/pfd_cp.spice`, and
+`signoff/pfd_cp.toml` holds it to the specification with the benches
+`benches/pump.sp`, `pump_mc.sp`, `line.sp` and `recovery.sp`. With no layout
+yet, every row is held to the schematic. The design notes are in
+`doc/pfd_cp-design.md`.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`,
