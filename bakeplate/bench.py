@@ -1,9 +1,11 @@
 """Reading figures from the log of an ngspice bench."""
 
+import argparse
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -54,3 +56,16 @@ def run_ngspice(deck, folder, timeout=300):
     if run.returncode != 0 or re.search(r"^\s*Error\b", output, re.MULTILINE):
         raise BenchError(f"ngspice failed on {path} (exit {run.returncode})")
     return output
+
+
+def failing_parser(name, verdict, status):
+    """An argument parser that ends a bad command line with the check's failing verdict."""
+
+    class Parser(argparse.ArgumentParser):
+        def error(self, message):
+            self.print_usage(sys.stdout)
+            print(f"{name}: {message}")
+            print(verdict)
+            sys.exit(status)
+
+    return Parser

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bakeplate.bench import BenchError, run_ngspice
+from bakeplate.bench import BenchError, failing_parser, run_ngspice
 from bakeplate.mismatch import combined
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -788,12 +788,7 @@ def check(assumptions_path, limits_path, out, jobs=2, library=None):
     return evaluate(assumptions, points, runs, errors, crossing), assumptions
 
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stdout)
-        print(f"opcheck: {message}")
-        print("OPCHECK FAIL")
-        sys.exit(1)
+Parser = failing_parser("opcheck", "OPCHECK FAIL", 1)
 
 
 def workers(text):

@@ -1,12 +1,12 @@
 """Guard-ring check: each MOS device on the listed nets must sit in a closed ring of its kind."""
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
+from bakeplate.bench import failing_parser
 from bakeplate.rules import LAYERS
 
 METALS = ["li1", "met1", "met2", "met3"]
@@ -280,12 +280,7 @@ def check(gds, nets):
     return ok, lines
 
 
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stdout)
-        print(f"ringcheck: {message}")
-        print("RING FAIL")
-        sys.exit(2)
+Parser = failing_parser("ringcheck", "RING FAIL", 2)
 
 
 def main(argv=None):
