@@ -85,8 +85,10 @@ left for the two devices' Vdsat.
 | switch, each of four | nfet 4 x 9.0, pfet 4 x 18.0 | 0.35 | | |
 
 The gate area of the UP side is 6 x 177 x 2.8 = 2970 um2 and of the DN side
-7 x 24.5 x 6.1 = 1050 um2, inside the Monte Carlo area budget of the plan (1200 to 2400 and
-900 um2 at gm/Id near 20) once the lower gm/Id here is counted.
+7 x 24.5 x 6.1 = 1050 um2. Both are above the estimate in "PFD and charge pump on SKY130",
+section Charge pump (1200 to 2400 and 900 um2), because the sizing takes the kit's full
+pfet coefficient, of which a lone pfet realises only about 0.7 (primitive library notes,
+section Matched pair mismatch), and holds a fifth of the row back for systematic mismatch.
 
 ## Dummy node
 
@@ -122,7 +124,8 @@ in the tests. The table is generated into the operating-point record
 
 The last run passed. The least slack was 0.7 mV, on the UP cascodes at ss, 100 C, 1.1 V
 with UP held and CPOUT at 0.85 V. The UP mirror at ff, -40 C, 1.1 V is next. This is the
-headroom fight the plan expected, and the check shows it is spent.
+headroom fight that the architecture names as the principal risk, and the check shows
+that the budget is spent.
 
 The check's dc runs use the benches' tolerances without their gmin of 1e-15. With that
 gmin, and with the xhigh_po resistors first drawn in the divider, gmin stepping settled on
