@@ -181,3 +181,8 @@ on this machine, with one ngspice thread a run.
 
 The whole `signoff run signoff/pfd_cp.toml` took 37 s on 8 cores (4 min 15 s of CPU), and
 `make opcheck` 12 s on 8 workers (20 runs).
+
+`bash .ci/run` on a fresh clone of 33ffea0 with an empty HOME passed in 9 min 20 s on
+8 cores, with 23 min 13 s of CPU, of which pytest took 2 min 10 s. The sizing runs its
+curves one at a time, so it does not speed up with cores. CI was not timed on 2 cores.
+With 23 min of CPU in all it cannot take much more than that there, inside the hour.
