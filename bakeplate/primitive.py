@@ -18,6 +18,10 @@ def render(template, **values):
     return TEMPLATES.get_template(template).render(**values)
 
 
+# ring supply of a cell without a BULK port
+SUPPLY = {"p": "VSS", "n": "VDD"}
+
+
 @dataclass
 class Primitive:
     name: str
@@ -27,6 +31,25 @@ class Primitive:
     devices: int
     sensitive: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+
+    def __post_init__(self):
+        for ring in self.rings:
+            if ring.net is None:
+                ring.net = "BULK" if "BULK" in self.ports else SUPPLY[ring.kind]
+            if ring.net not in self.ports:
+                raise ValueError(f"{self.name}: ring supply {ring.net} is not a port")
+            if ring.net in self.sensitive:
+                raise ValueError(f"{self.name}: ring supply {ring.net} is a sensitive net")
+        self.supplies()
+
+    def supplies(self):
+        """Supply net of each ring kind, as the ring check reads it: {"p": "VSS"}."""
+        found = {}
+        for ring in self.rings:
+            if found.setdefault(ring.kind, ring.net) != ring.net:
+                raise ValueError(f"{self.name}: {ring.kind} rings on both "
+                                 f"{found[ring.kind]} and {ring.net}")
+        return found
 
     def write(self, build="build"):
         gds = Path(build) / "gds" / f"{self.name}.gds"

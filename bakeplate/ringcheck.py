@@ -1,7 +1,8 @@
-"""Guard-ring check: each MOS device on the listed nets must sit in a closed ring of its kind."""
+"""Guard-ring check: each MOS device on the listed nets must sit in a closed ring of its kind,
+contacted to the supply net named for that kind."""
 
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -33,6 +34,9 @@ class Hole:
     kind: str
     ring: db.Box
     region: db.Region
+    tap: db.Region
+    labels: set = field(default_factory=set)
+    contacted: bool = False
 
 
 @dataclass
@@ -56,6 +60,37 @@ def box_text(box, dbu):
     low = f"{um(box.left * dbu)}, {um(box.bottom * dbu)}"
     high = f"{um(box.right * dbu)}, {um(box.top * dbu)}"
     return f"({low}; {high})"
+
+
+def read_supplies(text):
+    """Ring supplies from text such as "p=VSS,n=VDD"."""
+    supplies = {}
+    for entry in text.split(","):
+        kind, equals, net = (part.strip() for part in entry.partition("="))
+        if not equals:
+            raise CheckError(f"ring supply {entry.strip()!r} is not of the form kind=net")
+        if kind in supplies:
+            raise CheckError(f"ring supply of kind {kind!r} is given twice")
+        supplies[kind] = net
+    return supplies
+
+
+def supply_text(supplies):
+    return ",".join(f"{kind}={net}" for kind, net in sorted(supplies.items()))
+
+
+def supply_problems(supplies, names):
+    if not supplies:
+        return ["no ring supply net named"]
+    problems = []
+    for kind, net in supplies.items():
+        if kind not in NEEDS.values():
+            problems.append(f"ring supply {kind}={net}: the kind must be p or n")
+        elif not net or any(mark in net for mark in " \t,="):
+            problems.append(f"ring supply {kind}={net}: {net!r} is not a net name")
+        elif net in names:
+            problems.append(f"ring supply {kind}={net}: {net} is also a listed net")
+    return problems
 
 
 def read(path):
@@ -149,15 +184,45 @@ def ring_holes(layout, top):
         for polygon in region.merged(True, 0).each():
             for number in range(polygon.holes()):
                 inside = db.Region(db.Polygon(list(polygon.each_point_hole(number))))
-                holes.append(Hole(kind, polygon.bbox(), inside))
+                holes.append(Hole(kind, polygon.bbox(), inside, db.Region(polygon)))
     return sorted(holes, key=lambda hole: hole.region.area())
 
 
-def enclosing(holes, body, kind):
+def tie_holes(l2n, layout, top, holes, traced):
+    """Give each ring the labels that its tap reaches, and whether licon to li1 sits on it."""
+    tapped = []
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is not None:
+        for net in circuit.each_net():
+            tap = l2n.shapes_of_net(net, l2n.layer_by_name("tap"), True)
+            if not tap.is_empty():
+                tapped.append((net, tap))
+    contacts = flat(layout, top, "licon") & flat(layout, top, "li1")
     for hole in holes:
-        if hole.kind == kind and (body - hole.region).is_empty():
-            return hole
-    return None
+        nets = [net for net, tap in tapped if not tap.interacting(hole.tap).is_empty()]
+        hole.labels = set().union(*(traced.get(net.cluster_id, set()) for net in nets))
+        hole.contacted = not (contacts & hole.tap).is_empty()
+
+
+def enclosing(holes, body, kind):
+    return [hole for hole in holes if hole.kind == kind and (body - hole.region).is_empty()]
+
+
+def tie_problem(hole, supply, names):
+    """Why a closed ring does not count, or None when its tap is on its supply alone.
+
+    A tap on the supply that also reaches a listed net is shorted to a signal, and does not count.
+    """
+    signals = sorted(hole.labels & set(names))
+    if not hole.contacted:
+        return "has no contact on its tap"
+    if supply in hole.labels and not signals:
+        return None
+    if supply in hole.labels:
+        return f"is tied to {supply} and to {','.join(signals)}"
+    if hole.labels:
+        return f"is tied to {','.join(sorted(hole.labels))}, not {supply}"
+    return f"is tied to an unlabelled net, not {supply}"
 
 
 def gate_shapes(layout, top):
@@ -196,12 +261,18 @@ def devices_of(l2n, layout, top):
     return found, gate - matched
 
 
-def check(gds, nets):
-    """Run the ring check on one layout. Returns (passed, report lines ending in the verdict)."""
+def check(gds, nets, supplies):
+    """Run the ring check on one layout. Returns (passed, report lines ending in the verdict).
+
+    supplies names the net that each ring kind must be contacted to, e.g. {"p": "BULK"}.
+    """
     lines = []
     names = [name.strip() for name in nets if name.strip()]
     if not names:
         return False, ["no nets to check", "RING FAIL"]
+    problems = supply_problems(supplies, names)
+    if problems:
+        return False, problems + ["RING FAIL"]
     try:
         layout, top = read(gds)
     except CheckError as err:
@@ -213,29 +284,31 @@ def check(gds, nets):
     layout.flatten(top.cell_index(), -1, True)
     l2n, layers = extract(layout, top)
 
-    # nets from their labels
+    # nets from their labels, all of them, so that a ring's net can be named
+    wanted = names + sorted(set(supplies.values()) - set(names))
     traced = {}
-    for name in names:
+    for name in wanted:
         if name not in labels:
             lines.append(f"net {name}: no label in the top cell")
             ok = False
-            continue
-        for metal, point in labels[name]:
+    for name, placed in sorted(labels.items()):
+        for metal, point in placed:
             net = l2n.probe_net(layers[metal], point)
-            if net is None:
+            if net is not None:
+                traced.setdefault(net.cluster_id, set()).add(name)
+            elif name in wanted:
                 where = point_text(db.DPoint(point.x * dbu, point.y * dbu))
                 lines.append(f"net {name}: label at {where} sits on no {metal}")
                 ok = False
-                continue
-            traced.setdefault(net.cluster_id, set()).add(name)
 
-    labelled = set().union(*traced.values())
+    labelled = set().union(*traced.values()) & set(names)
     devices, stray = devices_of(l2n, layout, top)
     holes = ring_holes(layout, top)
+    tie_holes(l2n, layout, top, holes, traced)
     touched = set()
     for device in devices:
         on = sorted({name for net in device.nets if net is not None
-                     for name in traced.get(net.cluster_id, ())})
+                     for name in traced.get(net.cluster_id, ()) if name in names})
         if not on:
             continue
         touched.update(on)
@@ -245,17 +318,33 @@ def check(gds, nets):
             lines.append(f"{head}: its diffusion was not found, so its ring cannot be checked")
             ok = False
             continue
-        hole = enclosing(holes, device.body, kind)
-        if hole is not None:
-            lines.append(f"{head}: inside {kind} ring {box_text(hole.ring, dbu)}")
+        around = enclosing(holes, device.body, kind)
+        if not around:
+            line = f"{head}: no closed {kind} ring encloses it"
+            other = "n" if kind == "p" else "p"
+            wrong = enclosing(holes, device.body, other)
+            if wrong:
+                line += (f" (the {other} ring {box_text(wrong[0].ring, dbu)} around it "
+                         "is the wrong kind)")
+            lines.append(line)
+            ok = False
             continue
-        line = f"{head}: no closed {kind} ring encloses it"
-        other = "n" if kind == "p" else "p"
-        wrong = enclosing(holes, device.body, other)
-        if wrong is not None:
-            line += f" (the {other} ring {box_text(wrong.ring, dbu)} around it is the wrong kind)"
-        lines.append(line)
-        ok = False
+        inner = box_text(around[0].ring, dbu)
+        if kind not in supplies:
+            lines.append(f"{head}: inside {kind} ring {inner}, "
+                         f"but no supply net is named for {kind} rings")
+            ok = False
+            continue
+
+        # An outer ring on its supply still guards the device when the inner one does not.
+        supply = supplies[kind]
+        tied = [hole for hole in around if tie_problem(hole, supply, names) is None]
+        if tied:
+            lines.append(f"{head}: inside {kind} ring {box_text(tied[0].ring, dbu)} on {supply}")
+        else:
+            problem = tie_problem(around[0], supply, names)
+            lines.append(f"{head}: the {kind} ring {inner} around it {problem}")
+            ok = False
 
     # The extractor skips poly over diffusion that is neither device. Such a gate may
     # sit on a listed net, and its ring cannot be judged. It fails the cell.
@@ -286,14 +375,20 @@ Parser = failing_parser("ringcheck", "RING FAIL", 2)
 def main(argv=None):
     parser = Parser(prog="python3 -m bakeplate.ringcheck",
                     description="Check that every MOS device on the given nets sits in a "
-                                "closed guard ring of its kind.")
+                                "closed guard ring of its kind, contacted to its supply net.")
     parser.add_argument("gds", help="layout to check (GDS)")
     parser.add_argument("--nets", required=True, help="comma-separated net labels, e.g. D,G,S")
+    parser.add_argument("--supply", required=True,
+                        help="supply net of each ring kind, e.g. p=VSS,n=VDD or p=BULK")
     args = parser.parse_args(argv)
+    try:
+        supplies = read_supplies(args.supply)
+    except CheckError as err:
+        parser.error(str(err))
 
     # A crash must never read as a pass.
     try:
-        ok, lines = check(args.gds, args.nets.split(","))
+        ok, lines = check(args.gds, args.nets.split(","), supplies)
     except Exception as err:
         print(f"ring check stopped: {type(err).__name__}: {err}")
         print("RING FAIL")

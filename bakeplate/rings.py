@@ -25,6 +25,7 @@ class Ring:
     hole: Box
     outer: Box
     width: float
+    net: str = None
 
     @property
     def bottom(self):
@@ -49,10 +50,11 @@ def ring_sides(hole, width):
     ]
 
 
-def draw_ring(canvas, kind, hole, width=LEAST_WIDTH):
+def draw_ring(canvas, kind, hole, width=LEAST_WIDTH, net=None):
     """A closed tap ring around hole, contacted on li1 and met1, with its implant.
 
-    The n ring also draws the n-well under itself and over the whole hole.
+    The n ring also draws the n-well under itself and over the whole hole. Without net,
+    the primitive names the ring's supply (see Primitive).
     """
     if kind not in KINDS:
         raise ValueError(f"ring kind must be 'p' or 'n', not {kind!r}")
@@ -86,12 +88,12 @@ def draw_ring(canvas, kind, hole, width=LEAST_WIDTH):
     outer = hole.grown(width)
     if kind == "n":
         canvas.rect("nwell", outer.grown(rules.NWELL_ENCLOSE_NTAP))
-    return Ring(kind=kind, hole=hole, outer=outer, width=width)
+    return Ring(kind=kind, hole=hole, outer=outer, width=width, net=net)
 
 
-def ring_around(canvas, kind, content, width=LEAST_WIDTH):
+def ring_around(canvas, kind, content, width=LEAST_WIDTH, net=None):
     """A ring whose hole clears the box content by CLEARANCE."""
-    return draw_ring(canvas, kind, content.grown(CLEARANCE), width)
+    return draw_ring(canvas, kind, content.grown(CLEARANCE), width, net)
 
 
 def ring_name(kind, width, w, l):
@@ -120,8 +122,8 @@ def ringed_device(kind, width, w, l, build="build", magic="magic"):
 
     device_implant = KINDS["n" if kind == "p" else "p"]
     content = canvas.extent(cell, ["diff", "poly", "li1", "met1", device_implant])
-    ring = ring_around(canvas, kind, bounds([content, gate]), width)
-    canvas.pin("met1", "BULK", ring.bottom)
+    ring = ring_around(canvas, kind, bounds([content, gate]), width, net="BULK")
+    canvas.pin("met1", ring.net, ring.bottom)
 
     spice = render("ringed_device.spice.j2", name=name, kind=kind, model=model, w=w, l=l,
                    width=width)

@@ -8,11 +8,14 @@ import pytest
 from bakeplate import rules
 from bakeplate.devices import unit_device
 from bakeplate.draw import Box, Canvas, nm
-from bakeplate.ringcheck import check
-from bakeplate.rings import DEVICE, KINDS, draw_ring, ring_around, ring_sides, ringed_device
+from bakeplate.ringcheck import check, um
+from bakeplate.rings import (CLEARANCE, DEVICE, KINDS, draw_ring, ring_name, ring_sides,
+                             ringed_device)
+from bakeplate.sweep import RINGS
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ["D", "G", "S"]
+SUPPLIES = {"p": "BULK", "n": "BULK"}
 W, L = 1.0, 0.5
 CONTENT = ["diff", "poly", "li1", "met1", "nsdm", "psdm", "nwell"]
 SIDES = ["bottom", "top", "left", "right"]
@@ -31,11 +34,23 @@ def place_unit(canvas, build, model, x=0.0):
     return diff.moved(x, 0), canvas.extent(cell, CONTENT).moved(x, 0)
 
 
+def pad(canvas, net, box):
+    canvas.rect("met1", box)
+    canvas.pin("met1", net, box)
+
+
+def tied_ring(canvas, kind, hole, net="BULK"):
+    """A ring around hole with a label of net on its bottom side."""
+    ring = draw_ring(canvas, kind, hole)
+    canvas.pin("met1", net, ring.bottom)
+    return ring
+
+
 def ringed_unit(build, kind, ring_kind=None):
-    """The unit device that a ring of this kind guards, in a ring of ring_kind."""
+    """The unit device that a ring of this kind guards, in a ring of ring_kind on BULK."""
     canvas = Canvas(f"unit_{kind}_in_{ring_kind or kind}")
     diff, content = place_unit(canvas, build, DEVICE[kind])
-    return canvas, ring_around(canvas, ring_kind or kind, content)
+    return canvas, tied_ring(canvas, ring_kind or kind, content.grown(CLEARANCE))
 
 
 def erase(canvas, box, layers):
@@ -55,10 +70,10 @@ def slit(ring, height):
     return Box(right.x0 - margin, y, right.x1 + margin, y + height)
 
 
-def run(canvas, folder, nets=NETS):
+def run(canvas, folder, nets=NETS, supplies=SUPPLIES):
     gds = folder / f"{canvas.top.name}.gds"
     canvas.write(gds)
-    return check(gds, nets)
+    return check(gds, nets, supplies)
 
 
 def cli(*args):
@@ -77,10 +92,11 @@ def failing(lines, text):
 @pytest.mark.parametrize("kind, width, w, l", [("p", 0.41, 1.0, 0.5), ("n", 0.6, 2.0, 1.0)])
 def test_ringed_device_passes(build, tmp_path, kind, width, w, l):
     gds, _ = ringed_device(kind, width, w, l, build=build).write(tmp_path)
-    ok, lines = check(gds, NETS)
+    ok, lines = check(gds, NETS, SUPPLIES)
     assert ok and lines[-1] == "RING PASS", lines
     model = "nfet" if kind == "p" else "pfet"
     assert lines[0].startswith(f"{model} at ") and f"inside {kind} ring" in lines[0]
+    assert lines[0].endswith(" on BULK")
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
@@ -159,6 +175,154 @@ def test_n_ring_without_well_in_hole_around_nfet_fails(build, tmp_path):
     failing(lines, "no closed p ring encloses it (the n ring")
 
 
+# ring supply
+
+def ring_contacts(ring):
+    """The four sides of a ring, where its licon and mcon rows sit."""
+    return ring_sides(ring.hole, ring.width)
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_on_its_supply_passes(build, tmp_path, kind):
+    canvas, _ = ringed_unit(build, kind)
+    ok, lines = run(canvas, tmp_path, supplies={kind: "BULK"})
+    assert ok, lines
+    assert lines[0].endswith(" on BULK") and lines[-1] == "RING PASS"
+
+
+@pytest.mark.parametrize("layer", ["licon", "li1"])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_uncontacted_ring_fails(build, tmp_path, kind, layer):
+    canvas, ring = ringed_unit(build, kind)
+    for side in ring_contacts(ring):
+        erase(canvas, side, [layer])
+    ok, lines = run(canvas, tmp_path)
+    assert not ok
+    failing(lines, f"the {kind} ring")
+    failing(lines, "around it has no contact on its tap")
+
+
+@pytest.mark.parametrize("size", RINGS, ids=[ring_name(*size) for size in RINGS])
+def test_swept_ring_without_contacts_fails(build, tmp_path, size):
+    primitive = ringed_device(*size, build=build)
+    for side in ring_contacts(primitive.rings[0]):
+        erase(primitive.canvas, side, ["licon"])
+    ok, lines = run(primitive.canvas, tmp_path)
+    assert not ok
+    failing(lines, "around it has no contact on its tap")
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_on_li1_alone_fails(build, tmp_path, kind):
+    # licon to li1 is there, but no mcon takes the li1 up to the labelled met1
+    canvas, ring = ringed_unit(build, kind)
+    for side in ring_contacts(ring):
+        erase(canvas, side, ["mcon"])
+    ok, lines = run(canvas, tmp_path)
+    assert not ok
+    failing(lines, "around it is tied to an unlabelled net, not BULK")
+
+
+def drain_to_ring(canvas, build, kind):
+    """A ring around the unit device placed at 0, with its met1 joined to the drain."""
+    cell = canvas.device(unit_device(DEVICE[kind], W, L, build=build))
+    diff, source, drain, gate = canvas.terminals(cell)
+    content = canvas.extent(cell, CONTENT)
+    ring = draw_ring(canvas, kind, content.grown(CLEARANCE))
+    canvas.rect("met1", Box(drain.x1, drain.cy - 0.1, ring.hole.x1 + ring.width / 2,
+                            drain.cy + 0.1))
+    return ring
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_tied_to_drain_fails(build, tmp_path, kind):
+    canvas = Canvas(f"drain_ring_{kind}")
+    place_unit(canvas, build, DEVICE[kind])
+    ring = drain_to_ring(canvas, build, kind)
+    pad(canvas, "BULK", ring.outer.moved(ring.outer.width + 1, 0))
+    ok, lines = run(canvas, tmp_path)
+    assert not ok
+    failing(lines, "around it is tied to D, not BULK")
+
+
+def test_ring_tied_to_drain_and_bulk_fails(build, tmp_path):
+    canvas = Canvas("drain_bulk_ring")
+    place_unit(canvas, build, DEVICE["p"])
+    ring = drain_to_ring(canvas, build, "p")
+    canvas.pin("met1", "BULK", ring.bottom)
+    ok, lines = run(canvas, tmp_path)
+    assert not ok
+    failing(lines, "around it is tied to BULK and to D")
+
+
+def test_ring_on_another_supply_fails(build, tmp_path):
+    canvas, _ = ringed_unit(build, "p")
+    pad(canvas, "VSS", Box(20, 0, 21, 1))
+    ok, lines = run(canvas, tmp_path, supplies={"p": "VSS"})
+    assert not ok
+    failing(lines, "around it is tied to BULK, not VSS")
+
+
+def test_supply_without_label_fails(build, tmp_path):
+    canvas, _ = ringed_unit(build, "p")
+    ok, lines = run(canvas, tmp_path, supplies={"p": "VSS"})
+    assert not ok
+    failing(lines, "net VSS: no label in the top cell")
+
+
+def test_no_supply_for_the_kind_fails(build, tmp_path):
+    canvas, _ = ringed_unit(build, "n")
+    ok, lines = run(canvas, tmp_path, supplies={"p": "BULK"})
+    assert not ok
+    failing(lines, "but no supply net is named for n rings")
+
+
+@pytest.mark.parametrize("inner_tied", [True, False], ids=["inner_tied", "outer_tied"])
+def test_one_of_two_nested_rings_tied(build, tmp_path, inner_tied):
+    canvas = Canvas(f"nested_{'inner' if inner_tied else 'outer'}")
+    diff, content = place_unit(canvas, build, DEVICE["p"])
+    inner = tied_ring(canvas, "p", content.grown(CLEARANCE))
+    outer = tied_ring(canvas, "p", inner.outer.grown(CLEARANCE))
+    for side in ring_contacts(outer if inner_tied else inner):
+        erase(canvas, side, ["licon"])
+    ok, lines = run(canvas, tmp_path)
+    assert ok, lines
+    used = inner if inner_tied else outer
+    assert f"inside p ring ({um(used.outer.x0)}, {um(used.outer.y0)};" in lines[0]
+    assert lines[0].endswith(" on BULK")
+
+
+@pytest.mark.parametrize("inner_contacted", [True, False], ids=["inner_vss", "outer_vss"])
+def test_neither_of_two_nested_rings_tied_fails(build, tmp_path, inner_contacted):
+    # one ring on the wrong net, the other without contacts; the inner one is reported
+    canvas = Canvas(f"nested_{'inner' if inner_contacted else 'outer'}_vss")
+    diff, content = place_unit(canvas, build, DEVICE["p"])
+    inner = tied_ring(canvas, "p", content.grown(CLEARANCE), "VSS" if inner_contacted else "BULK")
+    outer = tied_ring(canvas, "p", inner.outer.grown(CLEARANCE),
+                      "BULK" if inner_contacted else "VSS")
+    for side in ring_contacts(outer if inner_contacted else inner):
+        erase(canvas, side, ["licon"])
+    ok, lines = run(canvas, tmp_path)
+    assert not ok
+    reason = "is tied to VSS, not BULK" if inner_contacted else "has no contact on its tap"
+    assert f"the p ring ({um(inner.outer.x0)}, {um(inner.outer.y0)};" in lines[0]
+    failing(lines, f"around it {reason}")
+
+
+@pytest.mark.parametrize("supplies, text", [
+    ({}, "no ring supply net named"),
+    ({"x": "BULK"}, "the kind must be p or n"),
+    ({"p": ""}, "is not a net name"),
+    ({"p": "BU LK"}, "is not a net name"),
+    ({"p": "D"}, "D is also a listed net"),
+])
+def test_bad_supply_fails(build, tmp_path, supplies, text):
+    canvas, _ = ringed_unit(build, "p")
+    ok, lines = run(canvas, tmp_path, supplies=supplies)
+    assert not ok
+    failing(lines, text)
+
+
 # device at the hole's edge
 
 @pytest.mark.parametrize("offset, passes", [(-rules.GRID, False), (rules.GRID, True)],
@@ -169,7 +333,7 @@ def test_device_at_hole_edge(build, tmp_path, kind, offset, passes):
     diff, content = place_unit(canvas, build, DEVICE[kind])
     hole = content.grown(0.3)
     hole.x1 = diff.x1 + offset
-    draw_ring(canvas, kind, hole)
+    tied_ring(canvas, kind, hole)
     ok, lines = run(canvas, tmp_path)
     assert ok == passes, lines
     if passes:
@@ -182,21 +346,22 @@ def test_device_at_hole_edge(build, tmp_path, kind, offset, passes):
 
 def test_unlabelled_net_fails(build, tmp_path):
     gds, _ = ringed_device("p", 0.41, 1.0, 0.5, build=build).write(tmp_path)
-    ok, lines = check(gds, NETS + ["CASC"])
+    ok, lines = check(gds, NETS + ["CASC"], SUPPLIES)
     assert not ok
     failing(lines, "net CASC: no label in the top cell")
 
 
 def test_net_on_no_device_fails(build, tmp_path):
-    gds, _ = ringed_device("p", 0.41, 1.0, 0.5, build=build).write(tmp_path)
-    ok, lines = check(gds, NETS + ["BULK"])
+    canvas, ring = ringed_unit(build, "p")
+    pad(canvas, "SPARE", ring.outer.moved(ring.outer.width + 1, 0))
+    ok, lines = run(canvas, tmp_path, NETS + ["SPARE"])
     assert not ok
-    failing(lines, "net BULK: touches no device")
+    failing(lines, "net SPARE: touches no device")
 
 
 def test_no_nets_fails(build, tmp_path):
     gds, _ = ringed_device("p", 0.41, 1.0, 0.5, build=build).write(tmp_path)
-    ok, lines = check(gds, [])
+    ok, lines = check(gds, [], SUPPLIES)
     assert not ok and lines[-1] == "RING FAIL"
 
 
@@ -209,7 +374,7 @@ def test_only_one_of_two_devices_ringed_fails(build, tmp_path, ringed_first):
     for x in order:
         diff, content = place_unit(canvas, build, DEVICE["p"], x)
         if x == 0.0:
-            ring_around(canvas, "p", content)
+            tied_ring(canvas, "p", content.grown(CLEARANCE))
     ok, lines = run(canvas, tmp_path)
     assert not ok
     failing(lines, "no closed p ring encloses it")
@@ -234,26 +399,46 @@ def bad_file(folder, case, build):
 @pytest.mark.parametrize("case", ["missing", "text", "truncated"])
 def test_unreadable_file_fails(build, tmp_path, case):
     path = bad_file(tmp_path, case, build)
-    ok, lines = check(path, NETS)
+    ok, lines = check(path, NETS, SUPPLIES)
     assert not ok and lines[-1] == "RING FAIL", lines
 
 
 @pytest.mark.parametrize("case", ["missing", "text", "truncated"])
 def test_cli_unreadable_file_fails(build, tmp_path, case):
     path = bad_file(tmp_path, case, build)
-    code, lines = cli(path, "--nets", "D,G,S")
+    code, lines = cli(path, "--nets", "D,G,S", "--supply", "p=BULK")
     assert code != 0
     assert lines[-1] == "RING FAIL"
 
 
 def test_cli_without_nets_fails(build, tmp_path):
     gds, _ = ringed_device("p", 0.41, 1.0, 0.5, build=build).write(tmp_path)
-    code, lines = cli(gds)
+    code, lines = cli(gds, "--supply", "p=BULK")
     assert code != 0 and lines[-1] == "RING FAIL"
+
+
+@pytest.mark.parametrize("supply", ["", "p", "p:BULK", "p=", "x=BULK", "p=BULK,p=VSS",
+                                    "p=BULK,", "p=D"])
+def test_cli_garbled_supply_fails(build, tmp_path, supply):
+    gds, _ = ringed_device("p", 0.41, 1.0, 0.5, build=build).write(tmp_path)
+    code, lines = cli(gds, "--nets", "D,G,S", "--supply", supply)
+    assert code != 0 and lines[-1] == "RING FAIL", lines
+
+
+def test_cli_without_supply_fails(build, tmp_path):
+    gds, _ = ringed_device("p", 0.41, 1.0, 0.5, build=build).write(tmp_path)
+    code, lines = cli(gds, "--nets", "D,G,S")
+    assert code != 0 and lines[-1] == "RING FAIL"
+
+
+def test_cli_ring_on_wrong_supply_fails(build, tmp_path):
+    gds, _ = ringed_device("n", 0.6, 2.0, 1.0, build=build).write(tmp_path)
+    code, lines = cli(gds, "--nets", "D,G,S", "--supply", "n=VDD")
+    assert code == 1 and lines[-1] == "RING FAIL", lines
 
 
 def test_cli_passes_good_cell(build, tmp_path):
     gds, _ = ringed_device("n", 0.6, 2.0, 1.0, build=build).write(tmp_path)
-    code, lines = cli(gds, "--nets", "D,G,S")
+    code, lines = cli(gds, "--nets", "D,G,S", "--supply", "n=BULK")
     assert code == 0, lines
     assert lines[-1] == "RING PASS"
