@@ -10,6 +10,11 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
+# A singular matrix is a floating node or a loop of sources. ngspice 45 goes on through
+# gmin and source stepping to a pseudo-transient op, which lands on made-up values and
+# still exits 0.
+FAILURE = re.compile(r"^\s*(Error\b|Warning: singular matrix)")
+
 
 class BenchError(Exception):
     pass
@@ -53,8 +58,14 @@ def run_ngspice(deck, folder, timeout=300):
         raise BenchError(f"ngspice did not finish {path}") from err
     output = run.stdout + run.stderr
     (folder / "run.log").write_text(output)
-    if run.returncode != 0 or re.search(r"^\s*Error\b", output, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {path} (exit {run.returncode})")
+
+    # The streams are split apart and at carriage returns, because ngspice can leave stdout
+    # in the middle of a progress line and a message can follow one on the same line.
+    lines = re.split(r"[\r\n]", run.stdout) + re.split(r"[\r\n]", run.stderr)
+    failed = [line.strip() for line in lines if FAILURE.match(line)]
+    if run.returncode != 0 or failed:
+        reason = f": {failed[0]!r}" if failed else ""
+        raise BenchError(f"ngspice failed on {path} (exit {run.returncode}){reason}")
     return output
 
 

@@ -20,10 +20,9 @@ CROSSING = ("ss", -40.0, 1.1)
 
 PARAMETERS = ("vds", "vdsat", "id", "gm", "gmbs")
 
-# the benches' own tolerances, so a dc step agrees with an op to a few microvolts. The
-# benches' gmin of 1e-15 is left out: with it, gmin stepping on the pump at ss 100 C 1.3 V
-# settles on a state with the dummy node above the supply and reports no trouble.
-OPTIONS = "reltol=1e-5 abstol=1e-14 vntol=1e-7"
+# How far a node may lie beyond VSS or the supply. gmin stepping has settled on states with
+# a node far beyond a rail while ngspice reported no trouble.
+RAIL = 0.1
 
 # A run that needed any of these has no operating point we can trust. ngspice 45 falls
 # back to a pseudo-transient op when gmin and source stepping fail, and on a singular
@@ -34,6 +33,7 @@ TROUBLE = re.compile(r"\berror\b|singular matrix|source stepping failed|transien
 MISSING_VECTOR = re.compile(r"no such vector\s+(\S+)", re.IGNORECASE)
 NAME = re.compile(r"^[\w$]+(\.[\w$]+)*$")
 NODE = re.compile(r"^[\w!#$%&+-]+$")
+OPTION = re.compile(r"^[A-Za-z]\w*(=[\w.+-]+)?$")
 
 
 class CheckError(Exception):
@@ -276,6 +276,25 @@ def load_assumptions(path, root=ROOT):
                        amplifiers)
 
 
+def load_options(path):
+    """The [spice] options of a signoff configuration, which every bench of the block runs with."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such signoff configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as err:
+        raise CheckError(f"{path}: not TOML ({err})") from err
+    where = shown(path)
+    if "spice" not in data:
+        raise CheckError(f"{where}: no [spice] table")
+    options = need(need(data, "spice", "table", where), "options", "text", f"{where}: [spice]")
+    for option in options.split():
+        if not OPTION.match(option):
+            raise CheckError(f"{where}: [spice] option {option!r} is not name=value")
+    return " ".join(options.split())
+
+
 # points
 
 @dataclass(frozen=True)
@@ -351,19 +370,20 @@ def load_points(path, library):
 
 # decks and runs
 
-def deck(assumptions, point, state, library):
+def deck(assumptions, point, state, library, options):
     levels = assumptions.states[state]
     sweep = assumptions.sweep
     lines = [f"* operating-point check: {point}, state {state}, from {assumptions.source}",
              f".lib {library} {point.process}",
              f".temp {point.temp:g}",
-             f".option {OPTIONS}",
+             f".option {options}",
              f".include {assumptions.netlist}",
              *assumptions.harness,
              f"Vopcheck_supply {assumptions.supply} 0 {point.vdd:.6g}"]
     for index, (node, level) in enumerate(levels.items(), start=1):
         lines.append(f"Vopcheck_state{index} {node} 0 {level * point.vdd:.6g}")
     lines.append(f"Vopcheck_sweep {sweep.node} 0 {sweep.start:.6g}")
+    lines.append(".save all")
     for key in assumptions.keys:
         lines.append(".save " + " ".join(vector(key, parameter) for parameter in PARAMETERS))
 
@@ -373,12 +393,14 @@ def deck(assumptions, point, state, library):
     for index, key in enumerate(assumptions.keys):
         names = " ".join(vector(key, parameter) for parameter in PARAMETERS)
         lines.append(f"wrdata sweep_{index}.txt {names}")
+    lines.append("wrdata nodes.txt allv")
     for number, amplifier in enumerate(assumptions.amplifiers):
         own = amplifier.sweep
         lines.append(f"dc Vopcheck_sweep {own.start:.6g} {own.stop:.6g} {own.step:.6g}")
         for index, key in enumerate(amplifier.tails):
             names = " ".join(vector(key, parameter) for parameter in PARAMETERS)
             lines.append(f"wrdata amplifier{number}_{index}.txt {names}")
+        lines.append(f"wrdata amplifier{number}_nodes.txt allv")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -412,6 +434,32 @@ def read_table(path, names, sweep):
     return list(columns[0]), {name: list(column) for name, column in zip(names, columns[1:])}
 
 
+def driven(assumptions):
+    """The nodes the check drives itself, in ngspice's lower case."""
+    names = {assumptions.supply, assumptions.sweep.node}
+    names |= {node for levels in assumptions.states.values() for node in levels}
+    return {name.lower() for name in names}
+
+
+def read_nodes(path, sweep, skipped):
+    """Every node voltage of one wrdata file of allv, less the skipped nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: ngspice wrote no data")
+    header = path.read_text().split("\n", 1)[0].split()
+    if len(header) < 2:
+        raise CheckError(f"{path}: no header of node names")
+    # allv also holds the sweep's scale, the devices' voltages (@m.x1.m1[vds]) and the
+    # body nodes inside the kit's models (m.x1.m1#body), which sit on their bulk's rail
+    steps, columns = read_table(path, header[1:], sweep)
+    nodes = {name: column for name, column in columns.items()
+             if name != header[0] and not name.startswith("@") and "#" not in name
+             and name not in skipped}
+    if not nodes:
+        raise CheckError(f"{path}: no node voltages")
+    return steps, nodes
+
+
 @dataclass
 class Run:
     point: Point
@@ -419,6 +467,8 @@ class Run:
     steps: list
     values: dict
     amplifiers: list = field(default_factory=list)
+    # (steps, {node: voltages}) of the sweep, then of each amplifier's sweep
+    nodes: list = field(default_factory=list)
 
 
 def device_values(columns, key):
@@ -447,6 +497,8 @@ def read_run(assumptions, point, state, folder):
         steps, columns = read_table(folder / f"sweep_{index}.txt", names, assumptions.sweep)
         values[key] = device_values(columns, key)
     run = Run(point, state, steps, values)
+    skipped = driven(assumptions)
+    run.nodes.append(read_nodes(folder / "nodes.txt", assumptions.sweep, skipped))
     for number, amplifier in enumerate(assumptions.amplifiers):
         tails = {}
         for index, key in enumerate(amplifier.tails):
@@ -455,16 +507,18 @@ def read_run(assumptions, point, state, folder):
                                          amplifier.sweep)
             tails[key] = device_values(columns, key)
         run.amplifiers.append((inputs, tails))
+        run.nodes.append(read_nodes(folder / f"amplifier{number}_nodes.txt", amplifier.sweep,
+                                    skipped))
     return run
 
 
-def run_point(assumptions, point, state, folder, library):
+def run_point(assumptions, point, state, folder, library, options):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
     try:
-        output = run_ngspice(deck(assumptions, point, state, library), folder)
+        output = run_ngspice(deck(assumptions, point, state, library, options), folder)
     except BenchError:
         # name the missing vector or the failed step where the log shows one
         log = folder / "run.log"
@@ -474,7 +528,7 @@ def run_point(assumptions, point, state, folder, library):
     return read_run(assumptions, point, state, folder)
 
 
-def simulate(assumptions, points, out, jobs=2, library=None, crossing=None):
+def simulate(assumptions, points, out, options, jobs=2, library=None, crossing=None):
     """Every point in every state, the crossing's last, in parallel.
 
     Returns the runs and the errors, each keyed by (point, state) and, for the crossing,
@@ -488,7 +542,7 @@ def simulate(assumptions, points, out, jobs=2, library=None, crossing=None):
                   for state in assumptions.states]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(run_point, assumptions, point, key[1], Path(out) / name,
-                                    library)
+                                    library, options)
                    for key, point, name in tasks}
     runs, errors = {}, {}
     for key, future in futures.items():
@@ -589,6 +643,31 @@ def amplifier_rows(amplifier, run, number):
     return rows, held, faults
 
 
+@dataclass
+class Excursion:
+    beyond: float = -math.inf
+    node: str = ""
+    voltage: float = math.nan
+    point: Point = None
+    state: str = ""
+    step: float = math.nan
+
+
+def furthest_beyond(runs, below):
+    """The node furthest beyond VSS (below) or the supply, and every node past RAIL."""
+    worst, past = Excursion(), set()
+    for run in runs:
+        for steps, nodes in run.nodes:
+            for name, voltages in nodes.items():
+                for step, voltage in zip(steps, voltages):
+                    beyond = -voltage if below else voltage - run.point.vdd
+                    if beyond > RAIL:
+                        past.add(name)
+                    if worst.point is None or beyond > worst.beyond:
+                        worst = Excursion(beyond, name, voltage, run.point, run.state, step)
+    return worst, past
+
+
 # report
 
 @dataclass
@@ -683,6 +762,18 @@ def branch_table(title, branches, runs, node, verdicts):
     return Table(title, headers, rows), results
 
 
+def rail_table(title, runs, supply, node, verdicts):
+    rows, results = [], []
+    for rail, below in (("VSS", True), (supply, False)):
+        worst, past = furthest_beyond(runs, below)
+        holds = worst.beyond <= RAIL
+        rows.append([rail, worst.node, f"{worst.voltage:.3f} V", mv(worst.beyond), *where(worst),
+                     verdicts[holds]])
+        results.append((rail, below, worst, past, holds))
+    headers = ["Rail", "Node", "Voltage", "Beyond", "Point", "State", node, "Result"]
+    return Table(title, headers, rows), results
+
+
 def amplifier_table(title, assumptions, runs, verdicts):
     rows, faults = [], []
     for number, amplifier in enumerate(assumptions.amplifiers):
@@ -734,7 +825,10 @@ def evaluate(assumptions, points, runs, errors, crossing=None):
         branches, currents = branch_table(
             f"Branches: |Id| furthest from nominal over every point, state and {node} step",
             assumptions.branches, gating, node, GATING)
-        blocks += [devices, branches]
+        rails, excursions = rail_table(
+            f"Rails: the node furthest beyond VSS and {assumptions.supply} over every point, "
+            f"state and {node} step, at most {mv(RAIL)}", gating, assumptions.supply, node, GATING)
+        blocks += [devices, branches, rails]
         for margin, device, worst, holds in slack:
             if not holds:
                 failures.append(f"{device.name} ({device.path}): |Vds| - Vdsat {mv(worst.value)} "
@@ -746,6 +840,14 @@ def evaluate(assumptions, points, runs, errors, crossing=None):
                                 f"{ua(abs(worst.figures['id']))} is {worst.value * 100:+.2f} % "
                                 f"from {ua(branch.current)}, beyond {branch.tolerance * 100:.1f} % "
                                 f"at {worst.point}, state {worst.state}, {node} {worst.step:.3f} V")
+        for rail, below, worst, past, holds in excursions:
+            if not holds:
+                side = "below" if below else "above"
+                others = f" ({len(past)} nodes past the limit)" if len(past) > 1 else ""
+                failures.append(f"node {worst.node} at {worst.voltage:.3f} V is "
+                                f"{mv(worst.beyond)} {side} {rail}, more than {mv(RAIL)}, at "
+                                f"{worst.point}, state {worst.state}, {node} {worst.step:.3f} V"
+                                f"{others}")
         if assumptions.amplifiers:
             table, faults = amplifier_table(
                 "Amplifier band edges: tail saturation over each input sweep, against the "
@@ -771,6 +873,8 @@ def evaluate(assumptions, points, runs, errors, crossing=None):
                                        assumptions.devices, shown_runs, node, SHOWN)[0])
             blocks.append(branch_table(f"Branches at {crossing}, not gating",
                                        assumptions.branches, shown_runs, node, SHOWN)[0])
+            blocks.append(rail_table(f"Rails at {crossing}, not gating", shown_runs,
+                                     assumptions.supply, node, SHOWN)[0])
             if assumptions.amplifiers:
                 blocks.append(amplifier_table(f"Amplifier band edges at {crossing}, not gating",
                                               assumptions, shown_runs, SHOWN)[0])
@@ -779,12 +883,13 @@ def evaluate(assumptions, points, runs, errors, crossing=None):
     return Report(passed, blocks, failures, "OPCHECK PASS" if passed else "OPCHECK FAIL")
 
 
-def check(assumptions_path, limits_path, out, jobs=2, library=None):
+def check(assumptions_path, limits_path, config_path, out, jobs=2, library=None):
     library = Path(library or library_file())
     assumptions = load_assumptions(assumptions_path)
     points = load_points(limits_path, library)
+    options = load_options(config_path)
     crossing = Point(*CROSSING)
-    runs, errors = simulate(assumptions, points, out, jobs, library, crossing)
+    runs, errors = simulate(assumptions, points, out, options, jobs, library, crossing)
     return evaluate(assumptions, points, runs, errors, crossing), assumptions
 
 
@@ -804,6 +909,8 @@ def main(argv=None):
                                 "at every locked corner and supply.")
     parser.add_argument("assumptions", help="the sizing's assumptions (JSON)")
     parser.add_argument("--limits", required=True, help="locked limits file with the corners")
+    parser.add_argument("--config", required=True,
+                        help="signoff configuration whose [spice] options the runs use")
     parser.add_argument("--out", required=True, help="folder for the run folders")
     parser.add_argument("--table", help="also write the tables to this Markdown file")
     parser.add_argument("--jobs", type=workers, default=2, help="ngspice runs at once")
@@ -811,7 +918,8 @@ def main(argv=None):
 
     # A crash must never read as a pass.
     try:
-        report, assumptions = check(args.assumptions, args.limits, args.out, args.jobs)
+        report, assumptions = check(args.assumptions, args.limits, args.config, args.out,
+                                    args.jobs)
     except Exception as err:
         print(f"opcheck stopped: {type(err).__name__}: {err}")
         print("OPCHECK FAIL")

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -19,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 STAND_IN = CASES / "opcheck_stand_in.json"
 LIMITS = CASES / "opcheck_limits.toml"
+CONFIG = ROOT / "signoff" / "pfd_cp.toml"
 TT = Point("tt", 27.0, 1.2)
 CROSSING = Point(*opcheck.CROSSING)
 GUARD = 0.05
@@ -30,7 +32,8 @@ def stand_in(tmp_path_factory):
     folder = tmp_path_factory.mktemp("opcheck")
     run = subprocess.run(
         [sys.executable, "-m", "bakeplate.opcheck", str(STAND_IN), "--limits", str(LIMITS),
-         "--out", str(folder / "runs"), "--table", str(folder / "table.md")],
+         "--config", str(CONFIG), "--out", str(folder / "runs"), "--table",
+         str(folder / "table.md")],
         cwd=ROOT, capture_output=True, text=True, timeout=600)
     assumptions = load_assumptions(STAND_IN)
     runs = {}
@@ -76,9 +79,16 @@ def branch(stand_in, path):
     return next(item for item in stand_in.assumptions.branches if item.path == path)
 
 
-def judge(stand_in, **changes):
+def judge(stand_in, runs=None, **changes):
     """The stand-in's tt runs judged with changed assumptions, without running ngspice again."""
-    return evaluate(replace(stand_in.assumptions, **changes), [TT], stand_in.runs, {})
+    return evaluate(replace(stand_in.assumptions, **changes), [TT], runs or stand_in.runs, {})
+
+
+def planted(stand_in, levels):
+    """The stand-in's runs with their node voltages replaced by levels[state][node]."""
+    return {key: replace(run, nodes=[(run.steps, {node: [voltage] * len(run.steps)
+                                                  for node, voltage in levels[run.state].items()})])
+            for key, run in stand_in.runs.items()}
 
 
 def table(report, title):
@@ -104,8 +114,9 @@ def one_state(**changes):
     return data
 
 
-def check_cli(tmp_path, capsys, assumptions, limits=LIMITS):
-    status = main([str(assumptions), "--limits", str(limits), "--out", str(tmp_path / "runs")])
+def check_cli(tmp_path, capsys, assumptions, limits=LIMITS, config=CONFIG):
+    status = main([str(assumptions), "--limits", str(limits), "--config", str(config),
+                   "--out", str(tmp_path / "runs")])
     return status, capsys.readouterr().out.splitlines()
 
 
@@ -140,6 +151,7 @@ def test_markdown_table(stand_in):
     cascode = next(line for line in text if line.startswith("| sink cascode | xsink.xc |"))
     assert cascode.count(" | ") == 11
     assert "| follower | ss -40 C 1.1 V | out | xfollow.xt | on 0.630-0.635 V |" in "\n".join(text)
+    assert any(line.startswith("| VSS | xfollow.tail |") for line in text)
     assert text[-1] == "OPCHECK PASS"
 
 
@@ -228,6 +240,87 @@ def test_worst_device_in_both_orders(stand_in):
             assert (found["State"], found["CPOUT"]) == ("out", "0.350 V")
 
 
+@pytest.mark.parametrize("above, below, reason", [
+    (0.098, -0.098, None),
+    (0.102, -0.098, "node above at 1.302 V is 102.0 mV above VDD, more than 100.0 mV, at tt"),
+    (0.098, -0.102, "node below at -0.102 V is 102.0 mV below VSS, more than 100.0 mV, at tt"),
+])
+def test_node_just_inside_and_past_a_rail(tmp_path, capsys, above, below, reason):
+    data = one_state()
+    data["harness"] += [f"Vabove ABOVE VDD {above}", "Rabove ABOVE 0 100k",
+                        f"Vbelow BELOW 0 {below}", "Rbelow BELOW 0 100k"]
+    status, lines = check_cli(tmp_path, capsys, write(tmp_path, data))
+    if reason:
+        failed(status, lines, reason)
+        assert len([line for line in lines if line.startswith("  node ")]) == 1
+    else:
+        assert status == 0 and lines[-1] == "OPCHECK PASS", "\n".join(lines)
+    rails = lines.index(next(line for line in lines if line.startswith("Rails:")))
+    assert lines[rails + 2].split()[:4] == ["VSS", "below", f"{below:.3f}", "V"]
+    assert lines[rails + 3].split()[:4] == ["VDD", "above", f"{1.2 + above:.3f}", "V"]
+
+
+@pytest.mark.parametrize("deep, shallow, rail", [(-0.15, -0.12, "below VSS"),
+                                                 (1.35, 1.32, "above VDD")])
+def test_worst_node_in_both_orders(stand_in, deep, shallow, rail):
+    middle = {"mid": 0.6}
+    for levels in ({"out": {"deep": deep, "shallow": shallow}, "dummy": middle},
+                   {"out": {"shallow": shallow, "deep": deep}, "dummy": middle},
+                   {"out": {"shallow": shallow}, "dummy": {"deep": deep}},
+                   {"out": {"deep": deep}, "dummy": {"shallow": shallow}}):
+        report = judge(stand_in, runs=planted(stand_in, levels))
+        assert not report.passed
+        state = next(state for state, nodes in levels.items() if "deep" in nodes)
+        assert report.failures == [
+            f"node deep at {deep:.3f} V is 150.0 mV {rail}, more than 100.0 mV, at "
+            f"tt 27 C 1.2 V, state {state}, CPOUT 0.350 V (2 nodes past the limit)"]
+
+    inside = judge(stand_in, runs=planted(stand_in, {"out": {"low": -0.099, "high": 1.299},
+                                                     "dummy": middle}))
+    assert inside.passed, inside.failures
+    assert row(inside, "Rails", "VSS")["Beyond"] == "99.0 mV"
+    assert row(inside, "Rails", "VDD")["Node"] == "high"
+
+
+def test_runs_use_the_benches_spice_options(stand_in):
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    assert "gmin=1e-15" in options.split()
+    decks = sorted((stand_in.folder / "runs").glob("*/run.sp"))
+    assert len(decks) == 4
+    for deck in decks:
+        assert [line for line in deck.read_text().splitlines()
+                if line.startswith(".option")] == [f".option {options}"]
+
+
+def test_options_read_from_the_configuration(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[bench]]\nname = "pump"\n\n'
+                      '[spice]\noptions = "  gmin=1e-13   reltol=1e-4 "\n')
+    options = opcheck.load_options(config)
+    assert options == "gmin=1e-13 reltol=1e-4"
+    deck = opcheck.deck(load_assumptions(STAND_IN), TT, "out", opcheck.library_file(), options)
+    assert "\n.option gmin=1e-13 reltol=1e-4\n" in deck
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no such signoff configuration"),
+    ('[spice\noptions = "gmin=1e-15"\n', "not TOML"),
+    ('[[bench]]\nname = "pump"\n', "no [spice] table"),
+    ('spice = "gmin=1e-15"\n', "spice is not a table"),
+    ("[spice]\n", "missing key 'options'"),
+    ("[spice]\noptions = 1e-15\n", "options is not a name"),
+    ('[spice]\noptions = " "\n', "options is not a name"),
+    ('[spice]\noptions = "reltol=1e-5 gmin = 1e-15"\n', "option '=' is not name=value"),
+    ('[spice]\noptions = "gmin=1e-15\\n.include x"\n', "option '.include' is not"),
+])
+def test_unreadable_configuration_fails(tmp_path, capsys, text, reason):
+    config = tmp_path / "block.toml"
+    if text is not None:
+        config.write_text(text)
+    failed(*check_cli(tmp_path, capsys, STAND_IN, config=config), reason)
+    assert not (tmp_path / "runs").exists()
+
+
 # what it cannot decide
 
 def test_unknown_device_path_fails(tmp_path, capsys):
@@ -266,6 +359,34 @@ def test_unreadable_run_fails(stand_in, tmp_path, plant, reason):
     data = folder / "sweep_0.txt"
     data.write_text("\n".join(plant(data.read_text().split("\n"))))
     with pytest.raises(CheckError, match=reason):
+        read_run(stand_in.assumptions, TT, "out", folder)
+
+
+def devices_only(lines):
+    """The sweep's scale and the device columns of an allv file, without a node."""
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header)
+            if index == 0 or name.startswith("@") or "#" in name]
+    return [" ".join(line.split()[index] for index in keep) for line in lines if line.strip()]
+
+
+@pytest.mark.parametrize("name, plant, reason", [
+    ("nodes.txt", lambda lines: lines[:3] + [lines[3].replace("e-01", "e-0x", 1)] + lines[4:],
+     "nodes.txt:4: unreadable value"),
+    ("nodes.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
+    ("nodes.txt", lambda lines: [], "no header of node names"),
+    ("nodes.txt", devices_only, "nodes.txt: no node voltages"),
+    ("amplifier0_nodes.txt", None, "amplifier0_nodes.txt: ngspice wrote no data"),
+])
+def test_unreadable_node_voltages_fail(stand_in, tmp_path, name, plant, reason):
+    folder = tmp_path / "run"
+    shutil.copytree(run_folders(stand_in)[0], folder)
+    data = folder / name
+    if plant:
+        data.write_text("\n".join(plant(data.read_text().split("\n"))))
+    else:
+        data.unlink()
+    with pytest.raises(CheckError, match=re.escape(reason)):
         read_run(stand_in.assumptions, TT, "out", folder)
 
 
@@ -380,7 +501,8 @@ def test_vdsat_against_hand_calculation(stand_in):
 
 def test_dc_sweep_vectors_match_an_op(stand_in, tmp_path):
     assumptions = stand_in.assumptions
-    deck = opcheck.deck(assumptions, TT, "out", opcheck.library_file())
+    deck = opcheck.deck(assumptions, TT, "out", opcheck.library_file(),
+                        opcheck.load_options(CONFIG))
     deck = deck.replace("Vopcheck_sweep CPOUT 0 0.35", "Vopcheck_sweep CPOUT 0 0.6")
     deck = deck[:deck.index(".control")]
     key = ("xsink.xc", "sky130_fd_pr__nfet_01v8_lvt")
