@@ -9,6 +9,7 @@ from bakeplate.decks import (delay_deck, delay_entry, gate_deck, gate_entry, mir
                              pair_deck)
 from bakeplate.gates import KINDS, gate, gate_inputs, gate_logic, gate_name, gate_row, row_name
 from bakeplate.pair import matched_pair, pair_name, pair_units
+from bakeplate.ringcheck import supply_text
 from bakeplate.rings import ring_name, ringed_device
 from bakeplate.switch import switch_name, switch_pair
 
@@ -66,6 +67,14 @@ GATE_SIZES = [
     (1.0, 0.15, 2, 2),
 ]
 
+# inverters of the switch drivers' tapered chains, nfet W, L, fingers, pfet W over nfet W;
+# the PFD sizing picks each stage from these and GATE_SIZES
+DRIVER_SIZES = [
+    (0.68, 0.15, 2, 2),
+    (1.1, 0.15, 4, 2),
+    (1.8, 0.15, 8, 2),
+]
+
 # the gates of each row, left to right, named by a suffix to the row's size; the second
 # puts each kind beside others than in the first, a mux beside a mux among them
 ROWS = [
@@ -105,14 +114,16 @@ def load_ties(kind):
     return ["0", "0"] if kind == "mux2" else ["vdd"] * (inputs - 1)
 
 
+def gate_kinds():
+    """Every (kind, size) of the sweep: all kinds at GATE_SIZES, inverters at DRIVER_SIZES."""
+    pairs = [(kind, size) for size in GATE_SIZES for kind in KINDS]
+    return pairs + [("inv", size) for size in DRIVER_SIZES]
+
+
 def gates():
-    entries = []
-    for size in GATE_SIZES:
-        for kind in KINDS:
-            entries.append(gate_entry(gate_name(kind, *size), len(gate_inputs(kind)),
-                                      lambda levels, kind=kind: gate_logic(kind, levels),
-                                      load_ties(kind)))
-    return entries
+    return [gate_entry(gate_name(kind, *size), len(gate_inputs(kind)),
+                       lambda levels, kind=kind: gate_logic(kind, levels), load_ties(kind))
+            for kind, size in gate_kinds()]
 
 
 def delay_input(kind):
@@ -121,12 +132,9 @@ def delay_input(kind):
 
 
 def delays():
-    entries = []
-    for size in GATE_SIZES:
-        for kind in KINDS:
-            entries.append(delay_entry(gate_name(kind, *size), gate_inputs(kind),
-                                       delay_input(kind), kind != "mux2", load_ties(kind)))
-    return entries
+    return [delay_entry(gate_name(kind, *size), gate_inputs(kind), delay_input(kind),
+                        kind != "mux2", load_ties(kind))
+            for kind, size in gate_kinds()]
 
 
 def primitives(build="build"):
@@ -143,6 +151,8 @@ def primitives(build="build"):
         yield from built.values()
         for suffix, order in ROWS:
             yield gate_row([built[kind] for kind in order], row_name(*size) + suffix)
+    for size in DRIVER_SIZES:
+        yield gate("inv", *size, build=build)
     for size in RINGS:
         yield ringed_device(*size, build=build)
 
@@ -155,6 +165,7 @@ def cells():
     for size in GATE_SIZES:
         names += [gate_name(kind, *size) for kind in KINDS]
         names += [row_name(*size) + suffix for suffix, _ in ROWS]
+    names += [gate_name("inv", *size) for size in DRIVER_SIZES]
     names += [ring_name(*size) for size in RINGS]
     return names
 
@@ -165,7 +176,8 @@ def build(out="build"):
     for primitive in primitives(out):
         gds, _ = primitive.write(out)
         if primitive.rings:
-            ringed.append(f"{gds} {','.join(primitive.sensitive)}")
+            ringed.append(f"{gds} {','.join(primitive.sensitive)} "
+                          f"{supply_text(primitive.supplies())}")
     (out / "rings.txt").write_text("".join(f"{line}\n" for line in ringed))
     benches = out / "benches"
     benches.mkdir(parents=True, exist_ok=True)

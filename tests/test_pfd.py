@@ -1,44 +1,68 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from bakeplate.bench import read_figures, run_ngspice
-from bakeplate.gates import KINDS, gate
+from bakeplate.gates import gate, gate_name
 from bakeplate.mismatch import combined
+from bakeplate.sweep import gate_kinds
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "xschem" / "netlist.sh"
 SIZES = Path(__file__).parent / "cases" / "sizes.tcl"
+DESIGN_SIZES = ROOT / "build" / "pfd_cp" / "sizes.tcl"
 VDD = 1.2
 
 PORTS = {
     "pfd": "REF DIV UP DN VDD VSS",
-    "signmux": "UPI DNI SIGN UP UPB DN DNB VDD VSS",
+    "signmux": "UPI DNI SIGN UPS DNS VDD VSS",
+    "driver": "IN T C VDD VSS",
 }
 
-# instances of each gate kind in a sheet, and the size attribute they take
+
+def named(kind, role, *instances):
+    return {instance: (kind, role) for instance in instances}
+
+
+# kind and size attribute of every gate instance of a sheet, at the case file's four delay stages
 GATES = {
-    "pfd": {("nand2", "logic"): 6, ("nand3", "logic"): 2, ("nand4", "logic"): 1,
-            ("inv", "logic"): 8},
-    "signmux": {("mux2", "logic"): 2, ("inv", "driver"): 4},
+    "pfd": {**named("inv", "logic", "XIN_REF", "XIN_DIV", "XUP", "XDN",
+                    *(f"XDELAY[{stage}]" for stage in range(1, 5))),
+            **named("nand2", "logic", "XEDGE_REF", "XLATCH_REF", "XCLEAR_REF",
+                    "XEDGE_DIV", "XLATCH_DIV", "XCLEAR_DIV"),
+            **named("nand3", "logic", "XUPB", "XDNB"),
+            **named("nand4", "logic", "XRESET")},
+    "signmux": named("mux2", "logic", "XMUX_UP", "XMUX_DN"),
+    "driver": {**named("mux2", "logic", "XSPLIT_T"),
+               **named("inv", "logic", "XSPLIT_C"),
+               **{f"X{chain}{stage}": ("inv", f"drive{stage}")
+                  for chain in "TC" for stage in range(1, 5)},
+               **named("inv", "keep2", "XK1", "XK2"),
+               **named("inv", "keep3", "XK3", "XK4")},
 }
+ROLES = sorted({(sheet, role) for sheet, gates in GATES.items() for _, role in gates.values()})
 
 SIZE_LINE = re.compile(r"^set\s+sizes\((\w+)\)\s+(\S+)\s*$", re.MULTILINE)
-SIZE_NAME = re.compile(r"w(\d+p\d+)_l(\d+p\d+)_f(\d+)_r(\d+(?:p\d+)?)")
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n",
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
 def read_sizes(path):
     return dict(SIZE_LINE.findall(Path(path).read_text()))
 
 
-def gate_size(name):
-    """The gate() arguments of a size name such as w1p00_l0p15_f2_r2."""
-    width, length, fingers, ratio = SIZE_NAME.fullmatch(name).groups()
-    number = lambda text: float(text.replace("p", "."))  # noqa: E731
-    return number(width), number(length), int(fingers), number(ratio)
+def swept_gates():
+    """The sweep's gates at the sizes the case file gives the sheets, by (kind, size name)."""
+    sizes = read_sizes(SIZES)
+    wanted = {sizes[role] for gates in GATES.values() for _, role in gates.values()}
+    swept = {(kind, gate_name(kind, *size).split("_", 1)[1]): size for kind, size in gate_kinds()}
+    outside = wanted - {name for _, name in swept}
+    assert not outside, f"sizes outside the sweep in {SIZES}: {sorted(outside)}"
+    return {(kind, name): size for (kind, name), size in swept.items() if name in wanted}
 
 
 def cards(text):
@@ -62,6 +86,16 @@ def sheet_part(text):
     return text.split("\n.ends\n", 1)[0]
 
 
+def merged(paths, out):
+    """The subcircuits of several netlists in one file, each once, as sheets share gates."""
+    blocks = {}
+    for path in paths:
+        for match in SUBCIRCUIT.finditer(Path(path).read_text()):
+            blocks.setdefault(match.group(1).lower(), match.group(0))
+    out.write_text("".join(blocks.values()))
+    return out
+
+
 def netlist(sheet, sizes, out, build):
     return subprocess.run([str(NETLIST), str(ROOT / "xschem" / f"{sheet}.sch"), str(sizes), str(out)],
                           env=dict(os.environ, BUILD=str(build)), capture_output=True, text=True,
@@ -70,11 +104,9 @@ def netlist(sheet, sizes, out, build):
 
 @pytest.fixture(scope="session")
 def gate_build(build):
-    """The library's gates at both sizes of the sizes file, written where netlist.sh looks."""
-    sizes = read_sizes(SIZES)
-    for size in (sizes["logic"], sizes["driver"]):
-        for kind in KINDS:
-            gate(kind, *gate_size(size), build=build).write(build)
+    """The sweep's gates at every size of the sizes file, written where netlist.sh looks."""
+    for (kind, _), size in swept_gates().items():
+        gate(kind, *size, build=build).write(build)
     return build
 
 
@@ -100,30 +132,50 @@ def test_every_subcircuit_is_defined(netlists, sheet):
     assert used <= defined
 
 
+def instance_gates(text):
+    """The subcircuit of each instance in the sheet's part of a netlist, by instance name."""
+    _, instances = cards(sheet_part(text))
+    found = dict(instances)
+    assert len(found) == len(instances), "an instance name is used twice"
+    return found
+
+
 @pytest.mark.parametrize("sheet", sorted(PORTS))
 def test_gates_take_the_sizes_of_the_sizes_file(netlists, sheet):
     sizes = read_sizes(SIZES)
-    _, instances = cards(sheet_part(netlists[sheet].read_text()))
-    counted = {}
-    for _, subcircuit in instances:
-        kind, size = subcircuit.split("_", 1)
-        role = next(name for name, value in sizes.items() if value == size)
-        counted[(kind, role)] = counted.get((kind, role), 0) + 1
-    assert counted == GATES[sheet]
+    expected = {instance.lower(): f"{kind}_{sizes[role]}"
+                for instance, (kind, role) in GATES[sheet].items()}
+    assert instance_gates(netlists[sheet].read_text()) == expected
 
 
-def test_logic_size_follows_the_file(gate_build, tmp_path):
+# Two roles can share a size in the case file, so each role in turn is moved to another size,
+# and exactly its own instances must follow.
+@pytest.mark.parametrize("sheet, role", ROLES)
+def test_each_size_role_follows_the_file(gate_build, netlists, tmp_path, sheet, role):
     sizes = read_sizes(SIZES)
+    instances = {instance.lower() for instance, (_, named_role) in GATES[sheet].items()
+                 if named_role == role}
+    kinds = {kind for kind, named_role in GATES[sheet].values() if named_role == role}
+    swept = swept_gates()
+    other = next(name for name in sorted({name for _, name in swept})
+                 if name != sizes[role] and all((kind, name) in swept for kind in kinds))
     changed = tmp_path / "sizes.tcl"
-    changed.write_text(SIZES.read_text().replace(f"sizes(logic) {sizes['logic']}",
-                                                 f"sizes(logic) {sizes['driver']}"))
-    out = tmp_path / "pfd.spice"
-    run = netlist("pfd", changed, out, gate_build)
+    changed.write_text(re.sub(rf"^set sizes\({role}\) \S+$", f"set sizes({role}) {other}",
+                              SIZES.read_text(), flags=re.MULTILINE))
+    out = tmp_path / f"{sheet}.spice"
+    run = netlist(sheet, changed, out, gate_build)
     assert run.returncode == 0, run.stderr
+
     text = out.read_text()
-    _, instances = cards(sheet_part(text))
-    assert {subcircuit.split("_", 1)[1] for _, subcircuit in instances} == {sizes["driver"]}
-    assert sizes["logic"] not in text
+    before = instance_gates(netlists[sheet].read_text())
+    after = instance_gates(text)
+    assert after.keys() == before.keys()
+    assert {instance for instance in after if after[instance] != before[instance]} == instances
+    assert {after[instance].split("_", 1)[1] for instance in instances} == {other}
+    defined, _ = cards(text)
+    assert defined - {sheet} == set(after.values())
+    if not any(subcircuit.endswith(sizes[role]) for subcircuit in after.values()):
+        assert sizes[role] not in text
 
 
 def test_delay_chain_follows_the_file(gate_build, tmp_path):
@@ -148,7 +200,8 @@ def test_delay_chain_follows_the_file(gate_build, tmp_path):
 @pytest.mark.parametrize("sheet, garble", [
     ("pfd", lambda text: re.sub(r".*delay_stages.*\n", "", text)),
     ("pfd", lambda text: re.sub(r".*sizes\(logic\).*\n", "", text)),
-    ("signmux", lambda text: re.sub(r".*sizes\(driver\).*\n", "", text)),
+    ("signmux", lambda text: re.sub(r".*sizes\(logic\).*\n", "", text)),
+    ("driver", lambda text: re.sub(r".*sizes\(drive4\).*\n", "", text)),
     ("pfd", lambda text: text.replace("set sizes(logic) ", "set sizes(logic) {")),
 ])
 def test_garbled_sizes_file_fails(gate_build, tmp_path, sheet, garble):
@@ -264,7 +317,20 @@ def test_detector(netlists, tmp_path):
         assert dn == pytest.approx(up, rel=0.05)
 
 
-def test_sign_multiplexer(netlists, tmp_path):
+# The muxes' two paths differ by 10.8 % on a plain 5 fF load, just past the bound, and by
+# under 9 % on the drivers that the top sheet gives them; the first is a listed miss.
+MUX_LOADS = {
+    "drivers": ["Xdriver_up ups up upb vdd 0 driver", "Xdriver_dn dns dn dnb vdd 0 driver"],
+    "5fF": ["Cups ups 0 5f", "Cdns dns 0 5f"],
+}
+
+
+@pytest.mark.parametrize("load", [
+    "drivers",
+    pytest.param("5fF", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: crossed rise 10.8 % slower than straight on 5 fF")),
+])
+def test_sign_multiplexer(netlists, tmp_path, load):
     # SIGN is low for the first two pulses and high for the last two
     upi, dni, flip, stop = [20, 140], [60, 180], 100, 220
     half = VDD / 2
@@ -272,39 +338,124 @@ def test_sign_multiplexer(netlists, tmp_path):
     body = [f"Vupi upi 0 {pulses(upi, edge=0.1)}",
             f"Vdni dni 0 {pulses(dni, edge=0.1)}",
             f"Vsign sign 0 PWL(0 0 {flip}n 0 {flip + 1}n {VDD})",
-            "Xmux upi dni sign up upb dn dnb vdd 0 signmux",
-            "* bench loads",
-            *[f"C{net} {net} 0 20f" for net in ("up", "upb", "dn", "dnb")]]
-    # time, UP, DN
+            "Xmux upi dni sign ups dns vdd 0 signmux", *MUX_LOADS[load]]
+    # time, UPS, DNS
     samples = [(upi[0] + 8, 1, 0), (dni[0] + 8, 0, 1), (flip - 2, 0, 0),
                (upi[1] + 8, 0, 1), (dni[1] + 8, 1, 0), (stop - 2, 0, 0)]
     control = [f"tran 20p {stop}n"]
     for index, (at, _, _) in enumerate(samples):
-        for net in ("up", "upb", "dn", "dnb"):
+        for net in ("ups", "dns"):
             control += [f"meas tran {net}_{index} find v({net}) at={at}n > /dev/null",
                         f"print {net}_{index}"]
     # the same output edge through either input of its mux
-    paths = {"up_straight": ("upi", "up", upi[0]), "up_crossed": ("dni", "up", dni[1]),
-             "dn_straight": ("dni", "dn", dni[0]), "dn_crossed": ("upi", "dn", upi[1])}
+    paths = {"ups_straight": ("upi", "ups", upi[0]), "ups_crossed": ("dni", "ups", dni[1]),
+             "dns_straight": ("dni", "dns", dni[0]), "dns_crossed": ("upi", "dns", upi[1])}
     for name, (source, target, start) in paths.items():
         for edge in ("rise", "fall"):
             window = f"td={start - 1}n"
             control += [f"meas tran delay trig v({source}) val={half} {window} {edge}=1 "
                         f"targ v({target}) val={half} {window} {edge}=1 > /dev/null",
                         f"let {name}_{edge}_ps = delay * 1e12", f"print {name}_{edge}_ps"]
-    output = run_ngspice(deck("signmux: selection and delay", netlists["signmux"], body, control),
-                         tmp_path)
+    both = merged([netlists["signmux"], netlists["driver"]], tmp_path / "signmux_driver.spice")
+    output = run_ngspice(deck("signmux: selection and delay", both, body, control), tmp_path)
 
-    for index, (at, up, dn) in enumerate(samples):
-        found = {net: level(read_figures(output, f"{net}_{index}")[0])
-                 for net in ("up", "upb", "dn", "dnb")}
-        assert found == {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}, f"at {at} ns"
+    for index, (at, ups, dns) in enumerate(samples):
+        found = {net: level(read_figures(output, f"{net}_{index}")[0]) for net in ("ups", "dns")}
+        assert found == {"ups": ups, "dns": dns}, f"at {at} ns"
 
     delays = {f"{name}_{edge}": read_figures(output, f"{name}_{edge}_ps")[0]
               for name in paths for edge in ("rise", "fall")}
     print(f"\nsignmux delays (ps): {delays}")
-    for output_net in ("up", "dn"):
+    for output_net in ("ups", "dns"):
         for edge in ("rise", "fall"):
             straight = delays[f"{output_net}_straight_{edge}"]
             assert straight > 0
             assert delays[f"{output_net}_crossed_{edge}"] == pytest.approx(straight, rel=0.10)
+
+
+def pump_switch():
+    """The subcircuit name and netlist of the pump's switches in the design build."""
+    if not DESIGN_SIZES.exists():
+        pytest.fail(f"{DESIGN_SIZES} is not built (make schematic)")
+    name = f"switch_{read_sizes(DESIGN_SIZES)['switch']}"
+    path = ROOT / "build" / "spice" / f"{name}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is not built (make schematic)")
+    return name, path
+
+
+def test_driver(netlists, tmp_path):
+    # IN low, high, low again and a short pulse, with 0.1 ns edges as from the multiplexer
+    rise, fall, pulse, width, stop = 20, 60, 100, 3, 140
+    edges = [(rise, 1), (fall, 0), (pulse, 1), (pulse + width, 0)]
+    points = ["0 0"] + [f"{at}n {(1 - high) * VDD} {at + 0.1}n {high * VDD}" for at, high in edges]
+    half = VDD / 2
+    switch, switch_netlist = pump_switch()
+    body = [f"Vin in 0 PWL({' '.join(points)})",
+            "Xdriver in t c vdd 0 driver",
+            "* the pump's switch and its dummy, as UP and UPB see them",
+            f".include {switch_netlist}",
+            f"Vmid mid 0 {half}",
+            f"Xswitch mid mid t c vdd 0 {switch}",
+            f"Xdummy mid mid c t vdd 0 {switch}"]
+    # time, IN
+    samples = [(rise - 2, 0), (fall - 2, 1), (pulse - 2, 0), (stop - 2, 0)]
+    control = [f"tran 20p {stop}n"]
+    for index, (at, _) in enumerate(samples):
+        for net in ("t", "c"):
+            control += [f"meas tran {net}_{index} find v({net}) at={at}n > /dev/null",
+                        f"print {net}_{index}"]
+    window = f"from={pulse}n to={pulse + width + 10}n"
+    control += [f"meas tran t_top max v(t) {window} > /dev/null", "print t_top",
+                f"meas tran c_bottom min v(c) {window} > /dev/null", "print c_bottom"]
+    start = f"td={pulse - 1}n"
+    for net, (leading, trailing) in (("t", ("rise", "fall")), ("c", ("fall", "rise"))):
+        control += [f"meas tran delay trig v(in) val={half} {start} rise=1 "
+                    f"targ v({net}) val={half} {start} {leading}=1 > /dev/null",
+                    f"let {net}_delay_ps = delay * 1e12", f"print {net}_delay_ps",
+                    f"meas tran out_width trig v({net}) val={half} {start} {leading}=1 "
+                    f"targ v({net}) val={half} {start} {trailing}=1 > /dev/null",
+                    f"let {net}_width_ps = out_width * 1e12", f"print {net}_width_ps"]
+    output = run_ngspice(deck("driver: levels and a short pulse on the pump's switches",
+                              netlists["driver"], body, control), tmp_path)
+
+    for index, (at, high) in enumerate(samples):
+        found = {net: level(read_figures(output, f"{net}_{index}")[0]) for net in ("t", "c")}
+        assert found == {"t": high, "c": 1 - high}, f"at {at} ns"
+
+    top = read_figures(output, "t_top")[0]
+    bottom = read_figures(output, "c_bottom")[0]
+    figures = {name: read_figures(output, name)[0]
+               for name in ("t_delay_ps", "t_width_ps", "c_delay_ps", "c_width_ps")}
+    print(f"\ndriver on {switch}: {width} ns pulse, T to {top:.3f} V, C to {bottom:.3f} V, "
+          f"{figures}")
+    assert top > 0.9 * VDD
+    assert bottom < 0.1 * VDD
+
+
+# the planted reset_one_gate fault, on a copy of the sheets
+
+def test_reset_one_gate_patch_cuts_the_chain_and_keeps_the_polarity(gate_build, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "xschem", copy / "xschem")
+    patch = (ROOT / "tests" / "faults" / "reset_one_gate.patch").read_text()
+    assert patch.lower().startswith("deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-s"], cwd=copy, input=patch, text=True,
+                             capture_output=True, timeout=30)
+    assert applied.returncode == 0, applied.stderr
+    out = tmp_path / "pfd.spice"
+    run = subprocess.run([str(NETLIST), str(copy / "xschem" / "pfd.sch"), str(SIZES), str(out)],
+                         env=dict(os.environ, BUILD=str(gate_build)), capture_output=True,
+                         text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    lines = {line.split()[0].lower(): line.split() for line in out.read_text().splitlines()
+             if line[:1] in "xX"}
+    # the reset gate itself drives every clear input
+    reset = lines["xreset"][5]
+    for name, position in (("xclear_ref", 2), ("xupb", 3), ("xclear_div", 2), ("xdnb", 3)):
+        assert lines[name][position] == reset, name
+    # the chain hangs off that net and its end drives nothing
+    stages = int(read_sizes(SIZES)["delay_stages"])
+    assert lines["xdelay[1]"][1] == reset
+    end = lines[f"xdelay[{stages}]"][2]
+    assert sum(end in words[1:] for words in lines.values()) == 1

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,8 @@ from bakeplate.mismatch import combined
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "spice" / "pfd_cp.spice"
-OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 gmin=1e-15"
+OPTIONS = ".options " + tomllib.loads(
+    (Path(__file__).parent.parent / "signoff" / "pfd_cp.toml").read_text())["spice"]["options"]
 
 # gate outputs of the schematic's detector as fractions of the supply, REF and DIV low
 UP_HELD = {"ref_edge": 1, "ref_hold": 1, "ref_holdb": 0, "upb": 0, "up": 1,

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bakeplate.bench import read_figures, run_ngspice
+from bakeplate.bench import BenchError, read_figures, run_ngspice
 from designs.pfd_cp import sizing
 
 ROOT = Path(__file__).parent.parent
@@ -86,3 +86,61 @@ def test_no_corner_fails(tmp_path):
     path.write_text('kind = "analog"\n')
     with pytest.raises(ValueError):
         sizing.corners(path)
+
+
+# switch drivers
+
+def test_charge_capacitance_of_a_known_capacitor(tmp_path):
+    deck = sizing.charge_deck("known capacitor", "g", ["C1 g 0 100f"])
+    assert sizing.capacitance(tmp_path, "known", deck) == pytest.approx(100e-15, rel=0.002)
+
+
+def test_switch_gate_load_by_hand(sizes):
+    """The charge a driver output moves is less than the gate oxide under it, since each gate
+    inverts only over part of the swing, and more than its overlap alone."""
+    switch = sizes["switch"]
+    width = switch["w"] * switch["fingers"] * (1 + switch["ratio"])
+    oxide = width * switch["l"] * 8.5e-15      # about 8.5 fF/um2 for the 4.1 nm oxide
+    load = sizes["driver_chain"]["load"]
+    assert 0.15 * oxide < load < oxide
+
+
+@pytest.mark.parametrize("text", ["", "cgate = banana\n", "cgate = -1e-15\n"])
+def test_missing_or_bad_capacitance_fails(tmp_path, text):
+    deck = "* no capacitance\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"" + text.strip() + \
+        "\"\n.endc\n.end\n"
+    with pytest.raises(BenchError):
+        sizing.capacitance(tmp_path, "bad", deck)
+
+
+def chain_with(monkeypatch, inputs, load):
+    monkeypatch.setattr(sizing, "GATE_SIZES", [size for size in inputs][:1])
+    monkeypatch.setattr(sizing, "DRIVER_SIZES", [size for size in inputs][1:])
+    monkeypatch.setattr(sizing, "inverter_input", lambda build, size: inputs[size])
+    return sizing.driver_chain("unused", load)
+
+
+def sizes_of(*values):
+    return {(0.42 + index, 0.15, 1, 2): value for index, value in enumerate(values)}
+
+
+def test_driver_chain_picks_the_nearest_size_in_either_order(monkeypatch):
+    # 2 fF first, so 6.6, 21.8 and 71.9 fF are aimed for; 7 beats 5 and 20 beats 30
+    for values in ((2e-15, 5e-15, 7e-15, 20e-15, 30e-15, 70e-15),
+                   (2e-15, 7e-15, 5e-15, 30e-15, 20e-15, 70e-15)):
+        inputs = sizes_of(*values)
+        chain = chain_with(monkeypatch, inputs, 200e-15)
+        assert chain["inputs"] == [2e-15, 7e-15, 20e-15, 70e-15]
+
+
+def test_driver_stage_just_past_the_ratio_fails(monkeypatch):
+    inputs = sizes_of(2e-15, 7e-15, 20e-15, 70e-15)
+    assert max(chain_with(monkeypatch, inputs, 280e-15)["ratios"]) == pytest.approx(4.0)
+    with pytest.raises(ValueError, match="drives 4.01 times"):
+        chain_with(monkeypatch, inputs, 280.7e-15)
+
+
+def test_drawn_chain_keeps_the_ratio(sizes):
+    chain = sizes["driver_chain"]
+    assert len(chain["stages"]) == sizing.DRIVER_STAGES
+    assert max(chain["ratios"]) <= sizing.STAGE_RATIO

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from bakeplate.gates import KINDS
-from bakeplate.sweep import (CASCODE_BIAS, CASCODES, GATE_SIZES, MIRRORS, PAIRS, RINGS, SWITCHES,
-                             cells, gates)
+from bakeplate.sweep import (CASCODE_BIAS, CASCODES, DRIVER_SIZES, GATE_SIZES, MIRRORS, PAIRS,
+                             RINGS, SWITCHES, cells, delays, gates)
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
@@ -47,8 +47,10 @@ def test_sweep_covers_every_gate_at_two_sizes():
     assert max(size[2] for size in GATE_SIZES) > 1
     names = cells()
     for kind in KINDS:
-        assert len([name for name in names if name.startswith(f"{kind}_")]) == len(GATE_SIZES)
-    assert len(gates()) == len(KINDS) * len(GATE_SIZES)
+        extra = len(DRIVER_SIZES) if kind == "inv" else 0
+        assert len([name for name in names if name.startswith(f"{kind}_")]) == len(GATE_SIZES) + extra
+    assert len(gates()) == len(KINDS) * len(GATE_SIZES) + len(DRIVER_SIZES)
+    assert len(delays()) == len(gates())
 
 
 def test_simulation_tolerances_are_tighter_than_defaults():

@@ -8,8 +8,8 @@ V {}
 S {}
 E {}
 B 4 -80 -60 80 60 {}
-T {@symname} 0 -90 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 75 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 -110 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 88 0 0 0.25 0.25 {hcenter=true}
 L 4 -100 -20 -80 -20 {}
 T {REF} -75 -26 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}

@@ -11,14 +11,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from bakeplate.bench import BenchError, run_ngspice
+from bakeplate.bench import BenchError, read_figures, run_ngspice
 from bakeplate.devices import MODEL, MODELS
 from bakeplate.gates import gate, gate_name
 from bakeplate.mismatch import coefficient, combined, models_file
 
 LIBRARY = combined() / "sky130.lib.spice"
 from bakeplate.switch import switch_name, switch_pair
-from bakeplate.sweep import GATE_SIZES
+from bakeplate.sweep import DRIVER_SIZES, GATE_SIZES
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "pfd_cp.limits.toml"
@@ -34,6 +34,7 @@ MC_SHARE = 0.8             # of the 3-sigma limit given to random mismatch
 CHARGE_GAIN = 0.97         # small-error gain g aimed for
 ICP_FLOOR = 45e-6
 ERROR_TIME = 30e-12
+SKEW_SHARE = 0.25          # of the zero-error charge budget, for true-to-complement skew
 DUMMY_STIFFNESS = 30       # dummy node over the larger switch node
 DUMMY_SHIFT = 0.2          # dummy node movement with one side held, volts
 
@@ -55,7 +56,16 @@ FINGER_MAX = 10.0          # widest finger, um
 CASCODE_LENGTHS = [0.35, 0.5, 0.75, 1.0]
 BRANCH_LENGTH_MIN = 0.5    # the nfet into the pfet diode, so a halved L is still legal
 SWITCH_RATIO = 2
-DELAY_STAGES = 4           # first length, until the reset-overlap study
+DELAY_STAGES = 10          # from the reset-overlap study (make overlap)
+DRIVER_STAGES = 4          # inverters in each chain of a switch driver, as drawn
+STAGE_RATIO = 4            # largest load over input capacitance of a driver stage
+# Each driver stage drives about FANOUT times its input and the last one less, so the switch
+# gates see sharp edges. An even taper to the gates (2.6 a stage) gave the true and
+# complement outputs 120 ps of skew at ss, 100 C, 1.1 V in the driver exploration, this 33 ps.
+FANOUT = 3.3
+# cross-coupled keepers between the chains after stages 2 and 3, as indexes of GATE_SIZES;
+# without them the same exploration gave 98 ps
+KEEPERS = {"keep2": 0, "keep3": 1}
 MIM_DENSITY = 2e-15        # F/um2 of cap_mim_m3_1, before fringe
 MIM_SIDE_MAX = 30.0        # um, a side of the MIM capacitor
 # With the kit's xhigh_po resistors in the divider, a dc solution of the pump at some corners
@@ -328,6 +338,63 @@ def resistor_length(build, resistance):
     return snap((resistance - ends) / per_um, 0.01)
 
 
+def charge_deck(title, drive, body, vdd=1.2):
+    """Charge drawn from the node `drive` by a ramp from 0 to vdd, as a capacitance."""
+    corner = corners()[0]
+    return "\n".join([f"* {title}", f".lib {LIBRARY} {corner[1]}", f".temp {corner[2]}",
+                      f"Vdd vdd 0 {vdd}", f"Vg {drive} 0 PWL(0 0 1n 0 2n {vdd})", *body,
+                      ".control", "tran 1p 4n",
+                      "meas tran charge integ i(vg) from=0.5n to=4n",
+                      f"let cgate = -charge / {vdd}", "print cgate", ".endc", ".end"])
+
+
+def capacitance(build, name, deck):
+    folder = Path(build) / "pfd_cp" / "curves" / f"cap_{name}"
+    value = read_figures(run_ngspice(deck, folder), "cgate")[0]
+    if not value > 0:
+        raise BenchError(f"capacitance {value} of {name} is not positive")
+    return value
+
+
+def switch_load(build, switch):
+    """What one driver output carries: the nfet gates of one switch pair and the pfet gates of
+    the other, with both ends of each switch at 0.6 V and the complement falling."""
+    cell = switch_pair(switch["w"], switch["l"], switch["fingers"], switch["ratio"], build=build)
+    body = [cell.spice, "Vb gb 0 PWL(0 1.2 1n 1.2 2n 0)", "Ve e 0 0.6",
+            f"X1 e e g gb vdd 0 {cell.name}", f"X2 e e gb g vdd 0 {cell.name}"]
+    return capacitance(build, "switch", charge_deck("switch gate load", "g", body))
+
+
+def inverter_input(build, size):
+    cell = gate("inv", *size, build=build)
+    body = [cell.spice, f"X1 g y vdd 0 {cell.name}"]
+    return capacitance(build, cell.name, charge_deck(f"input of {cell.name}", "g", body))
+
+
+def driver_chain(build, load):
+    """Stage sizes of a tapered chain into the switch gates, from the swept inverters.
+
+    The first stage is the smallest, each later one the swept size nearest, on a log scale,
+    to FANOUT times the one before, and every stage must drive at most STAGE_RATIO times its
+    input.
+    """
+    sizes = sorted(GATE_SIZES[:1] + DRIVER_SIZES + GATE_SIZES[1:],
+                   key=lambda size: size[0] * size[2])
+    inputs = {size: inverter_input(build, size) for size in sizes}
+    first = sizes[0]
+    chain = [first]
+    for stage in range(1, DRIVER_STAGES):
+        aim = inputs[first] * FANOUT ** stage
+        chain.append(min(sizes, key=lambda size: abs(math.log(inputs[size] / aim))))
+    loads = [inputs[size] for size in chain[1:]] + [load]
+    ratios = [after / inputs[size] for size, after in zip(chain, loads)]
+    if max(ratios) > STAGE_RATIO:
+        raise ValueError(f"a driver stage drives {max(ratios):.2f} times its input, over {STAGE_RATIO}")
+    return {"load": load, "ratios": ratios,
+            "stages": [gate_name("inv", *size).removeprefix("inv_") for size in chain],
+            "inputs": [inputs[size] for size in chain]}
+
+
 def size(build="build"):
     sizes = {}
 
@@ -355,6 +422,7 @@ def size(build="build"):
                                                mirror["vds"])
 
     sizes["switch"] = switch_size(build)
+    sizes["driver_chain"] = driver_chain(build, switch_load(build, sizes["switch"]))
 
     # dummy node: stiff against a 30 ps error, held by a divider at half the supply
     nodes = {polarity: switch_node(build, sizes, polarity) for polarity in "pn"}
@@ -372,9 +440,9 @@ def size(build="build"):
                        "offset_fc_per_10mv": (nodes["p"] + nodes["n"]) * 0.01 * 1e15,
                        "gain_loss": max(nodes.values()) / (stiff + max(nodes.values()))}
 
-    logic, driver = GATE_SIZES[0], GATE_SIZES[1]
-    sizes["logic"] = gate_name("inv", *logic).removeprefix("inv_")
-    sizes["driver"] = gate_name("inv", *driver).removeprefix("inv_")
+    sizes["logic"] = gate_name("inv", *GATE_SIZES[0]).removeprefix("inv_")
+    for key, index in KEEPERS.items():
+        sizes[key] = gate_name("inv", *GATE_SIZES[index]).removeprefix("inv_")
     sizes["delay_stages"] = DELAY_STAGES
     return sizes
 
@@ -386,7 +454,10 @@ def tcl(sizes):
         lines.append(f"set sizes({key}) {value}")
 
     put("logic", sizes["logic"])
-    put("driver", sizes["driver"])
+    for stage, name in enumerate(sizes["driver_chain"]["stages"], 1):
+        put(f"drive{stage}", name)
+    for key in KEEPERS:
+        put(key, sizes[key])
     put("delay_stages", sizes["delay_stages"])
     put("switch", sizes["switch"]["name"].removeprefix("switch_"))
     for name in ("mirror_p", "cascode_p", "mirror_n", "cascode_n", "bias_p", "bias_n"):
@@ -452,6 +523,9 @@ def report(sizes):
         rows.append(f"| {name.replace('_', ' ')} unit | {unit['w']} | {unit['l']} | {unit['nf']} | "
                     f"{unit['density'] * 1e9:.1f} |")
     switch, dummy, charge = sizes["switch"], sizes["dummy"], sizes["charge"]
+    chain = sizes["driver_chain"]
+    stages = ", ".join(f"inv_{name} ({capacitance * 1e15:.1f} fF)"
+                       for name, capacitance in zip(chain["stages"], chain["inputs"]))
     lines = ["<!-- Generated by designs/pfd_cp/sizing.py; do not edit. -->", "", *rows, "",
              f"- Headroom for two devices at {VDD_MIN} V: UP {sizes['headroom']['up']:.3f} V, "
              f"DN {sizes['headroom']['down']:.3f} V, after {SWITCH_DROP * 1e3:.0f} mV of switch and "
@@ -461,6 +535,9 @@ def report(sizes):
              f"(gm/Id {sizes['mirror_p']['gm_id']:.1f} and {sizes['mirror_n']['gm_id']:.1f} per volt).",
              f"- Switch: {switch['name']}, {switch['ron_square']:.0f} ohm a square for the pfet at "
              f"{CPOUT[1]} V.",
+             f"- Switch drivers: {chain['load'] * 1e15:.0f} fF of switch gates on each output "
+             f"(charge over VDD at tt). Stages {stages}, driving "
+             f"{', '.join(f'{ratio:.2f}' for ratio in chain['ratios'])} times their input.",
              f"- Switch nodes: UP {dummy['c_up'] * 1e15:.1f} fF, DN {dummy['c_down'] * 1e15:.1f} fF; dummy "
              f"node {dummy['c_wanted'] * 1e12:.2f} pF wanted, a MIM of "
              f"{dummy['cap_w']} by {dummy['cap_l']} um; divider {dummy['thevenin'] / 1e3:.2f} kohm Thevenin, "
@@ -475,7 +552,7 @@ def primitives(sizes, build):
     """The library subcircuits that the sheets instantiate, written under build/spice."""
     logic = GATE_SIZES[0]
     cells = [gate(kind, *logic, build=build) for kind in ("inv", "nand2", "nand3", "nand4", "mux2")]
-    cells.append(gate("inv", *GATE_SIZES[1], build=build))
+    cells += [gate("inv", *size, build=build) for size in GATE_SIZES[1:] + DRIVER_SIZES]
     switch = sizes["switch"]
     cells.append(switch_pair(switch["w"], switch["l"], switch["fingers"], switch["ratio"], build=build))
     for cell in cells:
