@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,8 @@ BENCHES = Path(__file__).parent.parent / "benches"
 IDEAL = (Path(__file__).parent / "cases" / "ideal_pfd_cp.spice").read_text()
 
 # the sign-off's [spice] options
-OPTIONS = ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-17 gmin=1e-15"
+OPTIONS = ".options " + tomllib.loads(
+    (Path(__file__).parent.parent / "signoff" / "pfd_cp.toml").read_text())["spice"]["options"]
 
 # gate outputs of the stand-in's detector as fractions of the supply, REF and DIV low
 IDLE = {"ub": 1, "r1": 0, "r2": 1, "r3": 0, "up": 0,

@@ -1,0 +1,7 @@
+* Empty model sections, for stand-ins that hold no kit device
+.lib tt
+.endl tt
+.lib ss
+.endl ss
+.lib ff
+.endl ff

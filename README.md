@@ -36,11 +36,17 @@ install editable. `make` and CI do not need the install.
 
 The guard-ring check is our own, because extraction cannot show a missing ring:
 
-    python3 -m bakeplate.ringcheck build/gds/CELL.gds --nets IN,OUT
+    python3 -m bakeplate.ringcheck build/gds/CELL.gds --nets IN,OUT --supply p=BULK
 
 It passes each device on a listed net only when a closed tap ring of its kind
-encloses it, and ends with `RING PASS` or `RING FAIL`. `make rings` runs it on
-every ringed instance of the sweep.
+encloses it and the ring's tap is contacted through licon and li1 to the supply
+net given for that kind (`--supply p=VSS,n=VDD` in a cell with both). A ring
+without contacts, or one tied to another net, does not count. The check prints
+a line for each device and its ring, and ends with `RING PASS` or `RING FAIL`.
+Each primitive names the supply of its rings, BULK where it has that port and
+otherwise VSS for a p-tap ring and VDD for an n-tap ring. The sweep writes the
+ringed instances to `build/rings.txt` with their sensitive nets and ring
+supplies, and `make rings` runs the check on each.
 
 ## Tools
 
@@ -53,10 +59,22 @@ The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
     make        # install the Python packages, build every layout and netlist, then signoff run
     make test   # the same set-up, the unit tests, the ring and operating-point checks, then signoff run (CI runs this)
 
-Two more targets serve the block while it is designed:
+More targets serve the block while it is designed:
 
-    make opcheck        # every source and cascode of the pump against its operating point
-    make mc SAMPLES=N   # the Monte Carlo bench with N samples, outside CI
+    make opcheck        # every source and cascode of the pump against its operating point, and
+                        # every node within 0.1 V of the rails, with the benches' [spice] options
+    make overlap        # the reset-overlap study: least pulse through the drivers, skew, chain length
+    make budget         # the zero-error charge budget term by term, from the last signoff run and study
+    make records        # make opcheck, overlap and budget, then copy their tables and the sizing table into doc/
+    make mc SAMPLES=N   # the Monte Carlo pump bench with N samples, outside CI
+    make mc-deadzone SAMPLES=N   # the dead-zone bench over mismatch at tt, 1.2 V, outside CI
+    make netlist        # the block's netlist alone, from sizes already built
+
+`make`, `make test`, `make schematic`, `make opcheck` and `make overlap` write
+their results under `build/` only. The committed records
+`doc/pfd_cp-sizing.md`, `doc/pfd_cp-operating-point.md`, `doc/pfd_cp-overlap.md`
+and `doc/pfd_cp-budget.md` are copied from the build by `make records`, once the
+operating-point check and the study have passed and after a `signoff run`.
 
 ## The PFD and charge pump
 
@@ -64,7 +82,7 @@ The block (`pfd_cp`) is drawn in xschem (`xschem/`) and sized by
 `designs/pfd_cp/sizing.py`, which writes the sizes that the sheets read.
 `make schematic` netlists it to `build/spice/pfd_cp.spice`, and
 `signoff/pfd_cp.toml` holds it to the specification with the benches
-`benches/pump.sp`, `pump_mc.sp`, `line.sp` and `recovery.sp`. With no layout
+`benches/pump.sp`, `pump_mc.sp`, `line.sp`, `recovery.sp`, `deadzone.sp` and `lock.sp`. With no layout
 yet, every row is held to the schematic. The design notes are in
 `doc/pfd_cp-design.md`.
 
