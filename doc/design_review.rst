@@ -28,8 +28,10 @@ affects a record.
      - high
      - deadzone (net_ratio) and deadzone_gain are both binding, each with a
        maximum of 1.5, in the locked specification table.
-     - Waits for the dead-zone bench (``plan:bench:deadzone``). The two rows
-       are held by the lock check of every ``signoff run``.
+     - ``benches/deadzone.sp`` prints both ratios, and ``signoff/pfd_cp.toml``
+       holds both rows (deadzone/schematic and deadzone_gain/schematic until
+       the layout exists). The two rows are held by the lock check of every
+       ``signoff run``. On the schematic, deadzone misses and is listed.
    * - DR2
      - The kit generator's default guard 1 gives each unit its own tap ring,
        so a ring segment removed around the pump still leaves every device
@@ -75,8 +77,9 @@ affects a record.
        and DN held at time zero, a pump with no reset reads 216 %, and the read
        windows lie inside the held states);
        ``tests/test_pump_bench_pfd.py`` (the bench on the schematic's detector
-       from both start states). The dead-zone part waits for
-       ``plan:bench:deadzone``.
+       from both start states). ``benches/deadzone.sp`` drives the same five
+       pulses before its periods and measures from the first period after
+       them.
    * - DR6
      - With no locked pending list, a met row that later misses can be put
        back on the project's list, turning FAIL into OPEN.
@@ -103,8 +106,12 @@ affects a record.
      - The cut keeps the reset's polarity, the ratio divides by the larger of
        45 uA and the measured Icp, and the reset-overlap study records both
        overlaps. A catch that fails stays listed as a miss.
-     - Waits for the PFD and the study (``plan:study:reset_overlap``,
-       ``plan:fault:reset_one_gate``).
+     - ``tests/faults/reset_one_gate.patch`` drives RSTB from the reset gate
+       and leaves the chain on an unused net, so the polarity is kept. It is
+       the [[fault]] reset_one_gate of ``signoff/pfd_cp.toml``, which must
+       fail deadzone_gain/schematic. The reset-overlap study (``make
+       overlap``) records the pulse of the reset gate alone against the
+       drive path's need. The layout half waits for the block layout.
    * - DR9
      - The grid source was an ideal 1.2 V, so the 1.1 V and 1.3 V points ran
        at 1.2 V, and a 20 uV step reads as a unit error against a 1 mV limit.
@@ -112,8 +119,10 @@ affects a record.
      - The grid source is {vdd}, and the lock and rail benches list step_mv
        under as_printed. The step measure has known answers near 20 uV and
        just past 1 mV.
-     - Waits for the lock and rail benches (``plan:bench:lock``,
-       ``plan:bench:rail``).
+     - ``benches/lock.sp`` lists step_mv under as_printed in
+       ``signoff/pfd_cp.toml``; ``tests/test_lock_bench.py`` reads 20 uV, 0.2 mV
+       and 1.05 mV on a stand-in, steps of both signs and a run cut short. The
+       rail bench waits (``plan:bench:rail``).
    * - DR10
      - 36 rail runs with the grid ringing most of every counter period take
        45 to 60 minutes of a 2-core hour.
@@ -140,8 +149,10 @@ affects a record.
        every tolerance ten times tighter that must agree within 0.05 in each
        charge ratio and 0.05 mV in each step.
      - ``tests/test_sweep.py::test_simulation_tolerances_are_tighter_than_defaults``.
-       The tolerance study waits for the block benches
-       (``plan:study:convergence``).
+       ``signoff/pfd_cp.toml`` adds trtol=1: with the default, deadzone_gain
+       at ss, 1.2 V scattered from 0.58 to 1.48 and with trtol=1 read 1.09 to
+       1.11 (pump design notes, section Dead-zone and lock benches). The
+       tolerance study waits (``plan:study:convergence``).
    * - DR13
      - With CPOUT at VDD the UP replica carries almost nothing, so the loop
        trims the DN sink off and the synthesizer never pulls back from the
@@ -170,7 +181,9 @@ affects a record.
      - high
      - Q is integrated over one whole reference period. The known-answer test
        includes a 1 nA idle current and expects the full 4 fC.
-     - Waits for the dead-zone bench (``plan:bench:deadzone``).
+     - ``benches/deadzone.sp`` integrates each whole 4 us period;
+       ``tests/test_deadzone_bench.py`` reads the 4 fC of 1 nA of idle current
+       in net_ratio and none of it in gain_ratio.
    * - DR16
      - With one shared dummy node, the UP charge of a -30 ps error sits on the
        dummy and switch nodes and returns to CPOUT, so both ratios read 0.40.
@@ -181,8 +194,10 @@ affects a record.
      - ``designs/pfd_cp/sizing.py`` computes 134 fF (UP) and 101 fF (DN)
        and draws 4.0 pF, checked by
        ``tests/test_sizing.py::test_dummy_node_is_stiff`` and against a ramp
-       in ``test_switch_node_by_a_ramp``. The gain is measured by the
-       dead-zone bench (``plan:bench:deadzone``).
+       in ``test_switch_node_by_a_ramp``. The dead-zone bench reads a gain
+       near 0.5 on a stand-in with C_D equal to C_S
+       (``tests/test_deadzone_bench.py``), and deadzone_gain is met on the
+       schematic at every point.
    * - DR17
      - Diode-connected lvt devices need 1.33 V together at ss, -40 C, so points
        at 0.45, 0.5 and 0.55 V fail every run, while a narrower band can fall
@@ -203,4 +218,55 @@ affects a record.
        measured small-error gain.
      - ``designs/pfd_cp/sizing.py`` holds the budget at g = 0.97, 0.36 fC,
        checked by hand in ``tests/test_sizing.py::test_charge_budget_by_hand``.
-       Q0 itself waits for the dead-zone bench.
+       The dead-zone bench prints Q0 (q0_fc) at every point, and the design
+       notes give the budget term by term. The zero-error charge misses the
+       budget and the row is listed.
+   * - DR19
+     - A pump sized for 5 % of 3-sigma mismatch has 0.83 uA of sigma in
+       Iup - Idn, 0.83 fC over a 1 ns overlap, so one sample in three fails
+       the literal row while every corner passes.
+     - high
+     - The sizing budget states the random terms at 3 sigma, and the dead-zone
+       deck runs over mismatch outside CI.
+     - ``make mc-deadzone SAMPLES=N``; 40 samples at tt, 1.2 V are in the
+       design notes (section Dead-zone and lock benches): over 39 samples
+       that ran, q0_fc has a sigma of 2.84 fC and net_ratio of 3.17.
+   * - DR20
+     - A loop locked at 0.45 V with the dummy node at 0.65 V nets 47 fC a
+       cycle, 2.35 mV on 20 pF, and a lock bench started at 0.6 V only never
+       sees it.
+     - high
+     - The lock bench starts at 0.35, 0.6 and 0.85 V, and the dummy driver is
+       relied on over the whole range or the miss is listed.
+     - ``benches/lock.sp`` (three copies of the block, one for each start). The
+       fixed dummy node misses from 0.35 and 0.85 V, listed as
+       lock_step/schematic. The tracking driver is the next issue's.
+   * - DR21
+     - 20 ps between the true and complement gate edges moves 1.4 to 2.6 fC
+       between UP and DN, with a sign that changes with the corner.
+     - high
+     - The budget carries S x t_skew with S measured at every corner, and the
+       study reports the skew against the limit that its share gives.
+     - ``designs/pfd_cp/overlap.py`` (``make overlap``) measures S and the skew
+       of both pairs at every point, with ``tests/test_overlap.py``. The skew
+       is 29 to 71 ps against limits of 0.26 to 2.1 ps, a miss named in the
+       deadzone/schematic row.
+   * - DR22
+     - A replica reset left in place by a one-gate cut keeps both rows met, so
+       the fault cannot fail, and its longer path cuts the allowed mismatch.
+     - medium
+     - If a replica is used, the fault bypasses it, and the budget takes the
+       replica's overlap.
+     - No replica is drawn: the reset is an inverter chain whose length the
+       reset-overlap study sets, and reset_one_gate cuts that chain.
+   * - DR23
+     - A check that takes every ring to VSS fails the correct sweep cells,
+       and one that takes any net passes a ring tied to CPOUT.
+     - high
+     - The ring check reads each ring's supply net from the primitive's
+       record and counts a ring only when its tap is contacted on metal to
+       that net.
+     - ``tests/test_ringcheck.py`` (a ring with no contact on its tap, a ring
+       tied to D, a ring on BULK and D, a supply that is not labelled) and
+       ``tests/test_rings.py::test_sweep_lists_each_ring_supply``, which
+       passes every ringed sweep cell; ``make rings`` in CI.

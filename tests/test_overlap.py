@@ -273,7 +273,7 @@ def test_exit_status_follows_delay_stages(tmp_path, monkeypatch, capsys, stages,
     assert overlap.main([str(tmp_path)]) == status
     out = capsys.readouterr().out
     assert f"Chosen delay_stages 4 {word} sizing.DELAY_STAGES ({stages})" in out
-    assert "Least delay whose every gain_ratio is at least 0.7 at both corners: 300 ps." in out
+    assert "Least delay whose every gain_ratio lies within 0.7 and 1.5 at both corners: 300 ps." in out
     assert out.splitlines()[-1] == ("OVERLAP PASS" if status == 0 else "OVERLAP FAIL")
     saved = json.loads((tmp_path / "pfd_cp" / "overlap.json").read_text())
     assert saved["chosen"] == 4
@@ -308,3 +308,14 @@ def test_stopped_run_never_meets_the_row():
                200e-12: {"ss": passing, "ff": passing}}
     assert overlap.least_delay(figures, 0.70) == 200e-12
     assert overlap.least_delay({100e-12: figures[100e-12]}, 0.70) is None
+
+
+def test_least_delay_holds_the_upper_bound_too():
+    """A delay whose gains reach 1.5001 at one corner is no answer; 1.5 exactly is."""
+    high = {"gain_ratio": [1.0, 1.5001, 1.1, 0.9]}
+    edge = {"gain_ratio": [1.0, 1.5, 1.1, 0.9]}
+    low = {"gain_ratio": [0.9] * 4}
+    figures = {100e-12: {"ss": high, "ff": low}, 200e-12: {"ss": edge, "ff": low}}
+    assert overlap.least_delay(figures, 0.70, 1.5) == 200e-12
+    swapped = {100e-12: {"ss": low, "ff": high}, 200e-12: {"ss": low, "ff": edge}}
+    assert overlap.least_delay(swapped, 0.70, 1.5) == 200e-12

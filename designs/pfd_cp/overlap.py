@@ -3,9 +3,9 @@
 `python3 -m designs.pfd_cp.overlap build` writes build/pfd_cp/overlap.md and overlap.json.
 """
 
-import argparse
 import bisect
 import json
+import math
 import re
 import sys
 import tomllib
@@ -15,7 +15,7 @@ from pathlib import Path
 
 from bakeplate.bench import BenchError, failing_parser, read_figures, run_ngspice
 from bakeplate.gates import gate_name
-from bakeplate.opcheck import CROSSING, Point, library_file, load_options, load_points
+from bakeplate.opcheck import CROSSING, Point, library_file, load_options, load_points, workers
 from bakeplate.sweep import GATE_SIZES
 from designs.pfd_cp import sizing
 
@@ -430,7 +430,8 @@ def worst_skew(skews):
 
 def run_drive(netlist, cells, point, library, options, folder, widths=WIDTHS):
     deck, probes = drive_deck(netlist, cells, point, library, timing(options), widths)
-    checked(run_ngspice(deck, folder), folder)
+    # Study runs can take minutes of a core each, past run_ngspice's watchdog, so they have none.
+    checked(run_ngspice(deck, folder, timeout=None), folder)
     data = read_columns(Path(folder) / "drive.txt", probes)
     return drive_result(data, point.vdd, schedule(widths)[0], widths)
 
@@ -475,7 +476,7 @@ def skew_deck(netlist, cells, point, library, options):
 
 def run_skew(netlist, cells, point, library, options, folder):
     deck = skew_deck(netlist, cells, point, library, options)
-    output = checked(run_ngspice(deck, folder), folder)
+    output = checked(run_ngspice(deck, folder, timeout=None), folder)
     even, skewed = one(output, "even_fc"), one(output, "skewed_fc")
     return {"even_fc": even, "skewed_fc": skewed,
             "s_fc_per_ps": (skewed - even) / (SKEW_TEST * 1e12)}
@@ -510,7 +511,6 @@ def run_delay(cards, point, library, options, folder, delay, bench=DEADZONE):
     netlist.write_text(delayed_netlist(cards, delay, point.vdd))
     deck = deadzone_deck(netlist.resolve(), point, library, options, bench,
                          f"dead zone with {delay * 1e12:g} ps of ideal reset delay")
-    # A whole dead-zone deck takes minutes of a core, longer than run_ngspice's watchdog.
     # With 300 and 500 ps at ss, 100 C, 1.1 V, pulses that only part-swing the drivers, the
     # transient stopped with "Timestep too small"; such a run is kept as stopped and never
     # counts as meeting the row.
@@ -539,19 +539,17 @@ def stop_reason(output):
     return "timestep too small" if line else "the simulation stopped early"
 
 
-def least_delay(figures, minimum):
-    """The least delay whose every gain_ratio is at least the minimum at every point.
+def least_delay(figures, minimum, maximum=math.inf):
+    """The least delay whose every gain_ratio lies within the row's bounds at every point.
 
     figures maps each delay to {point: {"gain_ratio": [...], ...}}.
     """
     for delay in sorted(figures):
-        if all("stopped" not in run and min(run["gain_ratio"]) >= minimum
-               for run in figures[delay].values()):
+        if all("stopped" not in run and minimum <= min(run["gain_ratio"])
+               and max(run["gain_ratio"]) <= maximum for run in figures[delay].values()):
             return delay
     return None
 
-
-# reset chain
 
 def chain_deck(netlist, cells, point, library, options):
     need(cells, "pfd", {"REF", "DIV", "UP", "DN", "VDD", "VSS"})
@@ -588,7 +586,7 @@ def run_chain(netlist, cells, point, library, options, folder):
     """The detector's output pulse at zero offset for each chain length, the shorter of UP and DN,
     from the third pair of edges (the first leaves the detector idle from any start)."""
     deck, probes = chain_deck(netlist, cells, point, library, timing(options))
-    checked(run_ngspice(deck, folder), folder)
+    checked(run_ngspice(deck, folder, timeout=None), folder)
     data = read_columns(Path(folder) / "chain.txt", probes)
     start = 2 * INPUT_PERIOD
     widths = {}
@@ -645,12 +643,16 @@ def one(output, name):
     return values[0]
 
 
-def gain_minimum(limits=LIMITS):
+def gain_bound(key, limits=LIMITS):
     table = tomllib.loads(Path(limits).read_text())
     for row in table.get("spec", []):
-        if row.get("name") == "deadzone_gain" and "min" in row:
-            return row["min"]
-    raise StudyError(f"{limits}: no deadzone_gain row with a min")
+        if row.get("name") == "deadzone_gain" and key in row:
+            return row[key]
+    raise StudyError(f"{limits}: no deadzone_gain row with a {key}")
+
+
+def gain_minimum(limits=LIMITS):
+    return gain_bound("min", limits)
 
 
 def budget_fc(minimum):
@@ -722,7 +724,8 @@ def record(netlist, points, results, minimum):
             "crossing": str(Point(*CROSSING)), "rail": RAIL, "gain_min": minimum,
             "budget_fc": budget, "skew_share": sizing.SKEW_SHARE, "drive": drive,
             "sensitivity": sensitivity, "delay": delay,
-            "least_delay": least_delay(delay, minimum), "pulses": pulses, "required": required,
+            "gain_max": gain_bound("max"),
+            "least_delay": least_delay(delay, minimum, gain_bound("max")), "pulses": pulses, "required": required,
             "margin": MARGIN, "needed": needed, "chosen": chosen,
             "delay_stages": sizing.DELAY_STAGES}
 
@@ -741,11 +744,19 @@ def worst_of(skew):
     return max(skew.values(), key=abs)
 
 
+def shown_path(path):
+    """A path under the current folder as relative, any other as given."""
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
 def table(record):
     budget = record["budget_fc"]
     lines = ["<!-- Generated by designs/pfd_cp/overlap.py; do not edit. -->", "",
              "# Reset overlap", "",
-             f"Netlist {record['netlist']}. The crossing {record['crossing']} is the last row of "
+             f"Netlist {shown_path(record['netlist'])}. The crossing {record['crossing']} is the last row of "
              "the drive-path and chain tables.", "",
              "## Drive path", "",
              f"Width is the least PFD pulse, measured at UPI or DNI at half supply, from which "
@@ -786,8 +797,9 @@ def table(record):
                 cells.append(f"{min(values):.3f} to {max(values):.3f}")
         lines.append(f"| {delay * 1e12:.0f} | " + " | ".join(cells) + " |")
     least = record["least_delay"]
-    lines += ["", f"Least delay whose every gain_ratio is at least {record['gain_min']} at both "
-              f"corners: {'none of those run' if least is None else ps(least) + ' ps'}."]
+    lines += ["", f"Least delay whose every gain_ratio lies within {record['gain_min']} and "
+              f"{record['gain_max']} at both corners: "
+              f"{'none of those run' if least is None else ps(least) + ' ps'}."]
 
     lines += ["", "## Reset chain", "",
               "The detector's output pulse at zero offset (the shorter of UP and DN at half "
@@ -825,13 +837,6 @@ def write(record, build):
 
 
 Parser = failing_parser("overlap", "OVERLAP FAIL", 1)
-
-
-def workers(text):
-    count = int(text)
-    if count < 1:
-        raise argparse.ArgumentTypeError("needs at least one worker")
-    return count
 
 
 def main(argv=None):

@@ -1,10 +1,10 @@
 # PFD and charge pump: design notes
 
-The block takes REF and DIV, drives UP and DN through a sign multiplexer, and steers a
-50 uA source and a 50 uA sink into CPOUT. Both currents are mirrored from the 10 uA that
-IREF carries. This note covers the schematic: the sizing, the sheets, the operating-point
-check and the first figures of the pump rows. The layout and the dead-zone, lock and rail
-benches come later.
+The block takes REF and DIV, drives UP and DN through a sign multiplexer and a pair of
+switch drivers, and steers a 50 uA source and a 50 uA sink into CPOUT. Both currents are
+mirrored from the 10 uA that IREF carries. This note covers the schematic: the sizing, the
+sheets, the operating-point check, the drive path and its reset-overlap study, and the
+figures of every row that has a bench. The layout and the supply bench come later.
 
 ## Sheets
 
@@ -16,11 +16,16 @@ read.
 
 | Sheet | Ports | Contents |
 |---|---|---|
-| pfd | REF DIV UP DN VDD VSS | four NAND RS flip-flops (nine NAND gates), input inverters so that rising edges set, a reset delay of `delay_stages` inverters (4 for now), output inverters |
-| signmux | UPI DNI SIGN UP UPB DN DNB VDD VSS | two transmission-gate 2:1 multiplexers with the same gates in both states, each driving two inverters of the stronger size for the complementary switch drive |
+| pfd | REF DIV UP DN VDD VSS | four NAND RS flip-flops (nine NAND gates), input inverters so that rising edges set, a reset delay of `delay_stages` inverters (10, from the reset-overlap study), output inverters |
+| signmux | UPI DNI SIGN UPS DNS VDD VSS | two transmission-gate 2:1 multiplexers with the same gates in both states |
+| driver | IN T C VDD VSS | the switch driver of one signal: a pass gate and an inverter that split IN into true and complement, two tapered chains of four inverters, and cross-coupled keepers between the chains after stages 2 and 3 |
 | bias | IREF PBIAS CASCN CASCP VDD VSS | IREF into a cascoded nfet diode, the 10 uA branch into the cascoded pfet diode, and the wide-swing cascode bias |
 | pump | UP UPB DN DNB CPOUT IREF PBIAS CASCN CASCP VDD VSS | the cascoded UP source and DN sink (five units each), four complementary switches, and the dummy node |
-| pfd_cp | REF DIV SIGN IREF CPOUT VDD VSS | the four above |
+| pfd_cp | REF DIV SIGN IREF CPOUT VDD VSS | the detector, the multiplexer, one driver for UP and one for DN, the bias and the pump |
+
+Every sheet is drawn as a circuit, with wires inside each flip-flop, chain and multiplexer
+and between the sub-blocks, and labels only on ports and on VDD and VSS.
+`bash xschem/plot.sh SHEET SIZES OUT.svg` draws a sheet for review.
 
 The gates and switches are the library's own primitives. Their symbols (`xschem/gates/`)
 netlist as instances of the primitive subcircuits, named from the sizes file, and the
@@ -108,7 +113,9 @@ the 0.36 fC budget except a tracking node with a sub-millivolt offset, so the de
 row, which reads the net charge with CPOUT at 0.6 V, is expected to fail with this dummy
 node at 1.1 V and 1.3 V. The fixed node was kept for this issue because the first
 follower tried (attempt 1) could not hold the dummy node with one side held. The choice is
-to be made again with the dead-zone bench.
+to be made again with the dead-zone bench. The bench now measures it: the zero-error
+cycle nets -19.5 to -17.1 fC at 1.1 V and 26.9 to 33.5 fC at 1.3 V (section Dead-zone and
+lock benches), and the tracking driver is the next issue's.
 
 ## Operating-point check
 
@@ -117,9 +124,10 @@ sheets with UP and DN held at the rails, sweeps CPOUT from 0.35 V to 0.85 V in 5
 at every locked corner and supply, and holds each source and cascode to |Vds| - Vdsat of at
 least 10 mV and each branch to its tolerance (10 % for the pump's branches, as the icp
 row, and 25 % for the cascode bias branches, which only set a gate). The sizing states
-these in `build/pfd_cp/assumptions.json`. The block has no amplifier, so the band-edge
-sweep of DR11 and DR17 has nothing to check here. Its code runs on a stand-in follower
-in the tests. The table is generated into the operating-point record
+these in `build/pfd_cp/assumptions.json`. It also fails when any node of the block lies
+more than 0.1 V beyond a rail. The block has no amplifier, so the band-edge sweep of DR11
+and DR17 has nothing to check here. Its code runs on a stand-in follower in the tests.
+`make records` copies the table into the operating-point record
 (doc/pfd_cp-operating-point.md).
 
 The last run passed. The least slack was 0.7 mV, on the UP cascodes at ss, 100 C, 1.1 V
@@ -127,28 +135,230 @@ with UP held and CPOUT at 0.85 V. The UP mirror at ff, -40 C, 1.1 V is next. Thi
 headroom fight that the architecture names as the principal risk, and the check shows
 that the budget is spent.
 
-The check's dc runs use the benches' tolerances without their gmin of 1e-15. With that
-gmin, and with the xhigh_po resistors first drawn in the divider, gmin stepping settled on
-states with the dummy node beyond a rail (-2.0 V at tt, 1.3 V and +3.3 V at ss, 100 C,
-1.3 V) while reporting no trouble.
+The check's runs use the [spice] options of `signoff/pfd_cp.toml`, gmin of 1e-15
+included. With the xhigh_po resistors first drawn in the divider, gmin stepping once
+settled on states with the dummy node beyond a rail (-2.0 V at tt, 1.3 V and +3.3 V at
+ss, 100 C, 1.3 V) while reporting no trouble, which the rail test now fails. On the
+present block the nodes nearest a rail are the divider's lower tap at 0.020 V and the UP
+mirror's drain 96 mV under VDD at 1.1 V (`python3 -m bakeplate.opcheck` on the schematic
+of this issue, UP and DN held, every corner and supply).
+
+## Switch drivers
+
+Each switch pair takes a true and a complement gate signal. UP drives the nfets of the
+switch to CPOUT and the pfets of the switch to the dummy node, and UPB the other four gates,
+so both outputs of a driver carry the same load. The sizing measures that load as the
+charge that a 0 to VDD ramp moves into it, with the complement falling and both ends of
+each switch at 0.6 V: 99 fF at tt. This is about a third of the gate oxide under it
+(38 um2), because each gate inverts over only part of the swing. The inverters' inputs are
+measured the same way.
+
+A driver splits its input into a pass gate (a mux held on one input) for the true side and
+an inverter for the complement side, then runs each side through four inverters. The
+sizing picks each stage from the swept inverter sizes, nearest to 3.3 times the stage
+before, and fails if any stage drives more than 4 times its input. The chain is
+inv_w0p42 (2.3 fF), inv_w0p68 f2 (7.4 fF), inv_w1p10 f4 (24.1 fF) and inv_w1p80 f8
+(78.4 fF), each driving 3.3, 3.2, 3.3 and 1.3 times its input. Cross-coupled keepers
+(the logic inverter after stage 2, inv_w1p00 f2 after stage 3) pull the two chains'
+edges together. The same driver serves UP and DN, after a multiplexer whose two paths
+have the same gates, so both signals see the same path in both states of SIGN.
+
+The driver was chosen in an exploration deck outside the project (kit models, the
+detector's output inverter and the sign multiplexer ahead of the split, two switch pairs
+of the pump's size as load, a 3 ns pulse), which read the true-to-complement skew as the
+true output's crossing of half supply less the complement's:
+
+| Attempt | Driver | Rising skew (ps) tt / ss 100 C 1.1 V / ff -40 C 1.3 V / ss -40 C 1.1 V | Falling skew (ps), same points |
+|---|---|---|---|
+| 1 | 0.42, 1.36, 4.4, 14.4 um stages, no keepers | +67 / +98 / +38 / +121 | +29 / +63 / +18 / +33 |
+| 2 | as 1, logic keepers after stage 2 | +46 / +71 / +25 / +88 | +6 / +21 / +5 / -4 |
+| 3 | as 1, pfets 4 times the nfets, keepers after stages 2 and 3 | +26 / +45 / +10 / +66 | +36 / +65 / +24 / +39 |
+| 4 | as 2, the complement through an inverter and a pass gate | -10 / -24 / -10 / -1 | -42 / -82 / -20 / -87 |
+| 5 | an even taper of 2.6 a stage to the switch gates (1.1, 2.8, 7.2 um), keepers after 2 and 3 | +66 / +119 / +31 / +113 | -60 / -107 / -28 / -105 |
+| 6 | as 1, logic keepers after stage 2 and inv_w1p00 f2 after stage 3 (drawn) | +12 / +33 / 0 / +32 | +4 / 0 / +8 / -8 |
+
+The keepers cost pulse width. With the first reset delay of four inverters the detector's
+outputs were 432 ps wide at tt, 1.2 V, and the keepers held both chains: UP never rose
+above 0.4 mV, and deadzone_gain read 0.000 (`signoff sim signoff/pfd_cp.toml deadzone
+--corner tt`, on the drivers with delay_stages 4). The reset-overlap study below sets the
+chain from what the drivers need.
+
+## Reset delay and the overlap study
+
+The reset delay must hold UP and DN on long enough that the switch gates swing fully,
+through the multiplexer and the drivers, not only at the detector's outputs. `make overlap`
+(`designs/pfd_cp/overlap.py`) runs the study at every locked corner and supply and at the
+ss, -40 C, 1.1 V crossing, and writes its table to the overlap record
+(doc/pfd_cp-overlap.md, copied by `make records`). It measures four things.
+
+1. The least detector pulse that swings both gates of each pair to within 10 % of the rails.
+   The block's own multiplexer, drivers and pump take pulses of growing width, made by a
+   logic inverter from ideal steps, with CPOUT held at 0.6 V.
+2. The true-to-complement skew of each pair, against the limit that the skew term's share
+   of the charge budget gives. The share is SKEW_SHARE = 0.25 of the 0.365 fC budget in the
+   sizing. S, the charge that a picosecond of skew moves into CPOUT, is measured on the pump
+   at each point with ideal ramps, once with no skew and once with 20 ps.
+3. deadzone_gain and net_ratio against reset delay at ss, 100 C, 1.1 V and ff, -40 C, 1.3 V,
+   with an ideal delay in place of the chain. The delay is an event-driven one between two
+   bridges. A lossless line was tried first, and with its breakpoint control eased the
+   simulator stepped over the delayed pulse in the deck's quiet stretches.
+4. The detector's pulse at zero offset for chains of 0 to 12 inverters.
+
+The chain is the least even length whose pulse covers 1.5 times the slower pair's least
+width at every point. The chain and the drivers are built of the same gates and slow down
+together, so each point is held to its own drive path. The margin of 1.5 stands for the
+drift between the chain's minimum inverters and the drivers' wide stages over the corners,
+and for the wiring that extraction will add to the drivers. The study fails when the
+sizing's DELAY_STAGES differs from its choice.
+
+The run behind the overlap record (`python3 -m designs.pfd_cp.overlap build --jobs 6` on
+commit 2fbb2fe's netlist, 31 min on six cores, OVERLAP PASS) found:
+
+| Point | Least width (ps) | Worst skew, UP / DN (ps) | S (fC/ps) | Skew limit (ps) | Chain of 10 (ps) |
+|---|---|---|---|---|---|
+| tt 27 C 1.1 / 1.2 / 1.3 V | 641 / 499 / 424 | +50/+52, +44/+46, +40/+41 | 0.092 / 0.160 / 0.347 | 0.99 / 0.57 / 0.26 | 1044 / 871 / 750 |
+| ss 100 C 1.1 / 1.2 / 1.3 V | 831 / 704 / 597 | +69/+71, +59/+61, +54/+54 | 0.112 / 0.182 / 0.351 | 0.81 / 0.50 / 0.26 | 1441 / 1190 / 1019 |
+| ff -40 C 1.1 / 1.2 / 1.3 V | 498 / 389 / 331 | +36/+37, +32/+33, +29/+30 | 0.079 / 0.146 / 0.346 | 1.15 / 0.63 / 0.26 | 777 / 652 / 563 |
+| ss -40 C 1.1 V (crossing) | 810 | +54/+59 | -0.043 | 2.13 | 1286 |
+
+UP and DN need the same width at every point, and the chain of 10 covers 1.5 times it
+everywhere. The point nearest its bound is ff, -40 C, 1.1 V (777 ps against 747). Eight
+stages fall short at tt, 1.1 V (902 against 962 ps) and at ff, -40 C, 1.3 V (485 against
+497).
+
+The skew is 29 to 71 ps against limits of 0.26 to 2.1 ps, so the skew term misses the
+budget by one to two orders at every point. It is the worse of the two edges, with the
+true output late on the falling edge. This is a listed miss (deadzone/schematic in
+`signoff/pending`). The keepers halve it, and the next step is a driver whose two outputs
+come through matched structures rather than a pass gate against an inverter.
+
+With an ideal delay, deadzone_gain reads 0 at both corners with the reset gate alone,
+so the one-gate fault is caught. At ss, 100 C, 1.1 V it reads 0 up to 600 ps, 2.2 to 4.9
+at 900 ps, over the row's upper bound, and 1.16 to 1.22 from 1200 ps. At ff, -40 C, 1.3 V
+it reads 1.00 to 1.08 from 600 ps. The run with 300 ps at ss stopped with "Timestep too
+small", where the pulses only part-swing the drivers, and counts as a miss. The least
+delay within both bounds at both corners is 1200 ps, against the 1441 ps that the chain of
+10 gives there. The upper bound joined the least-delay rule after this run, and the line
+in the record was recomputed from the run's own figures.
+
+
+## Dead-zone and lock benches
+
+`benches/deadzone.sp` holds CPOUT at 0.6 V and drives the thesis stimulus (250 kHz, 1 ns
+edges, 15 ns pulses). It first holds UP with two REF pulses and DN with two DIV pulses,
+reading Iup and Idn at 0.6 V, and clears both with a last REF pulse. Then six periods of
+4 us follow in the same transient, offsets 0, +30 ps and -30 ps with SIGN low and again
+with SIGN high. SIGN moves in a gap of 1 us between the two sets, while both outputs are
+low. Q is the integral of the holding source's current over each whole period, from 50 ns
+before its REF edge to 50 ns before the next. The periods are independent because each
+starts with the detector idle after a reset, CPOUT held by its source and every inner node
+settled: the slowest node is the dummy node, whose 3.6 kohm and 4 pF settle in 15 ns, and
+the mirror gates settle in about 150 ns. The deck fails when its transient ends before the
+last window, since ngspice's integral cuts a window short without a word.
+
+`benches/lock.sp` puts three copies of the block on the same zero-offset stimulus, each with
+20 pF from CPOUT to ground, started at 0.35, 0.6 and 0.85 V by .ic. step_mv is the change of
+each CPOUT over the second cycle. Its [[bench]] entry lists step_mv under as_printed.
+
+Both benches are tested on ideal stand-ins (tests/test_deadzone_bench.py,
+tests/test_lock_bench.py): 1.00 on an ideal pump, the 4 fC of 1 nA of idle current in
+net_ratio and none in gain_ratio, a gain near 0.5 with a shared dummy node whose
+capacitance equals the switch node's, a dead pump near 0, a stuck pump above 1.5, SIGN
+and swapped edges, and steps of 20 uV, 0.2 mV and 1.05 mV.
+
+The [spice] options of `signoff/pfd_cp.toml` carry trtol=1. With ngspice's default of 7,
+deadzone_gain at ss, 1.2 V read 1.30, 0.93, 1.48 and 0.58 in one run, a miss, and the four
+values moved by up to 0.1 between two maximum steps at tt. With trtol=1 the same deck read
+1.10, 1.11, 1.11 and 1.09 (hand-run ngspice on the run folder of that signoff run). Tighter
+reltol, abstol, vntol and chgtol, ten times each, stopped that deck with "Timestep too
+small" near the first REF pulse, so the tolerance study of the next issue starts from here.
+
+`signoff run signoff/pfd_cp.toml` on commit 2fbb2fe's work tree, pinned to two cores
+(`taskset -c 0,1`), ended in SIGNOFF OPEN. It took 59 min (89 min of CPU), and its faults
+check caught reset_one_gate.
+
+| Point | deadzone_gain, four values | q0_fc, SIGN low / high | lock step_mv, 0.35 / 0.6 / 0.85 V |
+|---|---|---|---|
+| tt, 1.1 V | 1.112, 1.160, 1.197, 1.178 | -18.34 / -18.51 | 4.10 / 0.89 / 5.68 |
+| tt, 1.2 V | 1.114, 1.138, 1.141, 1.111 | +3.77 / +3.59 | 4.96 / 0.16 / 4.80 |
+| tt, 1.3 V | 1.095, 1.123, 1.112, 1.062 | +29.76 / +29.57 | 5.78 / 1.39 / 3.97 |
+| ss, 1.1 V | 1.082, 1.115, 1.133, 1.126 | -19.30 / -19.50 | 4.59 / 0.93 / 5.93 |
+| ss, 1.2 V | 1.102, 1.107, 1.106, 1.092 | +5.94 / +5.72 | 5.52 / 0.26 / 5.00 |
+| ss, 1.3 V | 1.103, 1.102, 1.089, 1.063 | +33.45 / +33.22 | 6.42 / 1.56 / 4.06 |
+| ff, 1.1 V | 1.101, 1.215, 1.222, 1.263 | -17.10 / -17.30 | 3.73 / 0.84 / 5.35 |
+| ff, 1.2 V | 1.150, 1.140, 1.151, 1.136 | +2.17 / +2.03 | 4.55 / 0.08 / 4.56 |
+| ff, 1.3 V | 1.112, 1.162, 1.103, 1.107 | +27.11 / +26.89 | 5.29 / 1.27 / 3.82 |
+
+deadzone_gain is met at every point, from 1.06 to 1.26: the dead zone is gone. The gains
+sit 6 to 26 % above 1, a cause this issue did not isolate. net_ratio
+misses everywhere (-21.1 to 23.3), because the zero-error cycle nets 2 to 33 fC against
+the 0.36 fC budget. lock_step misses from the 0.35 and 0.85 V starts at every point (worst
+6.42 mV at ss, 1.3 V), and from 0.6 V at 1.3 V (1.27 to 1.56 mV), for the same charge.
+Both misses are listed in `signoff/pending` and are the next issue's work: the dummy node
+is fixed at VDD/2 and the skew term is far over its share.
+
+`make mc-deadzone SAMPLES=40` (seeds 1 to 40, tt, 1.2 V, four cores) ran 40 samples, and
+sample 10 stopped with "Timestep too small" 22.0 us into the run, near the last REF edge,
+which signoff reports as a failed run. Over the other 39, q0_fc had a mean of 3.73 fC and a
+sigma of 2.84 fC (SIGN low), net_ratio a mean of 1.12 and a sigma of 3.17 (-5.4 to 7.6, no
+sample with all four inside the row), and gain_ratio a mean of 1.12 and a sigma of 0.043
+(1.00 to 1.23, all inside). The random spread of Q0 is some eight times the budget on its
+own.
+
+
+## Charge budget at CPOUT = 0.6 V
+
+The zero-error cycle's charge is Q0 = (Iup - Idn) x t_overlap + (C_Su + C_Sd) x
+(V_dummy - V_CPOUT) + S x t_skew + Q_injection + I_idle x 4 us. `make budget`
+(`designs/pfd_cp/budget.py`) puts the first three at each point beside the Q0 that the
+dead-zone deck measured, and calls the rest what the three leave out. Iup and Idn come
+from the pump bench at 0.6 V, t_overlap is the study's zero-offset pulse of the drawn chain,
+the dummy node sits at VDD/2, and S and the skew (the mean of both edges of both pairs) come
+from the study. The table is the budget record (doc/pfd_cp-budget.md).
+
+From the run above and the study (`make budget`):
+
+| Point | Iup - Idn (uA) | Overlap (ps) | Mismatch (fC) | Dummy node (fC) | Skew (ps) | Skew (fC) | Sum (fC) | Q0 measured (fC) | Rest (fC) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C 1.1 V | -0.168 | 1044 | -0.17 | -11.73 | +8.5 | +0.78 | -11.13 | -18.34 | -7.21 |
+| tt 27 C 1.2 V | +0.201 | 871 | +0.18 | +0.00 | +8.3 | +1.33 | +1.51 | +3.77 | +2.27 |
+| tt 27 C 1.3 V | +0.521 | 750 | +0.39 | +11.73 | +8.2 | +2.85 | +14.97 | +29.76 | +14.78 |
+| ss 100 C 1.1 V | +0.010 | 1441 | +0.01 | -11.73 | +15.4 | +1.72 | -9.99 | -19.30 | -9.31 |
+| ss 100 C 1.2 V | +0.313 | 1190 | +0.37 | +0.00 | +13.9 | +2.53 | +2.91 | +5.94 | +3.04 |
+| ss 100 C 1.3 V | +0.571 | 1019 | +0.58 | +11.73 | +13.1 | +4.61 | +16.93 | +33.45 | +16.52 |
+| ff -40 C 1.1 V | -0.413 | 777 | -0.32 | -11.73 | +4.9 | +0.39 | -11.66 | -17.10 | -5.43 |
+| ff -40 C 1.2 V | +0.073 | 652 | +0.05 | +0.00 | +5.1 | +0.75 | +0.80 | +2.17 | +1.38 |
+| ff -40 C 1.3 V | +0.499 | 563 | +0.28 | +11.73 | +5.3 | +1.84 | +13.85 | +27.11 | +13.25 |
+
+Budget: 0.365 fC. Rest is Q0 less the three terms: injection, idle current over the period and whatever the terms leave out.
+Random: 40 pump_mc samples give a sigma of 0.482 uA in Iup - Idn, 1.26 fC at 3 sigma over the tt, 1.2 V overlap.
+
+The dummy node's offset and the skew explain about half of Q0 at 1.1 and 1.3 V, and the
+rest grows with the same sign, which points at the switch nodes' charge against a dummy
+node off CPOUT, beyond the linear C_S x (V_dummy - V_CPOUT). The skew term here takes the
+mean of both edges of both pairs (5 to 15 ps), while the worse edge alone is 29 to 71 ps.
+Injection and idle current were not measured apart. The mismatch term is at most 0.6 fC,
+which a tracking dummy node and matched drive edges would leave as the largest
+systematic term.
+
 
 ## Pump rows on the schematic
 
-`signoff run signoff/pfd_cp.toml` at commit 260b97d, on 8 cores, held every row to the
-schematic and ended in SIGNOFF OPEN.
+The same two-core run held the pump rows to the schematic, with the drivers in place.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
 | icp | 45 to 55 uA | 50.59 uA | ss, 1.3 V | 49.60 to 50.59 |
-| mismatch | at most 5 % | 4.42 % | ff, 1.1 V | 2.00 to 4.42 |
-| mismatch_mc | -6 to 6 %, mean +/- 3 sigma of 40 | 2.98 % | tt | -2.17 to 2.98 |
+| mismatch | at most 5 % | 4.42 % | ff, 1.1 V | 2.03 to 4.42 |
+| mismatch_mc | -6 to 6 %, mean +/- 3 sigma of 40 | 3.27 % | tt | -2.51 to 3.27 |
 | line | at most 3 % | 2.99 % | ff | 0.55 to 2.99 |
 | recovery | at least 25 uA | 50.20 uA | tt, 1.1 V | 50.20 to 51.88 |
 
-All five are met, the mismatch and line rows with little margin. The mismatch is the UP
-current falling at 0.85 V and 1.1 V, where the operating-point check shows no slack left.
-The line row is the UP current at ff: its mirror moves with the supply through the
-cascode bias, whose diodes sit at VDD.
+All five are met, the mismatch and line rows with little margin, as at commit 260b97d.
+The mismatch is the UP current falling at 0.85 V and 1.1 V, where the operating-point
+check shows no slack left. The line row is the UP current at ff: its mirror moves with the
+supply through the cascode bias, whose diodes sit at VDD. mismatch_mc moved from 2.98 to
+3.27 % with trtol=1 in the options.
 
 The full pump bench at the crossing ss, -40 C, 1.1 V (ngspice on the same netlist, not a
 signoff run) gave icp of 48.43 and 49.92 uA and a mismatch of 5.92 %, which misses the
@@ -166,23 +376,37 @@ row. UP falls from 49.93 uA at 0.35 V to 47.20 uA at 0.85 V, and the dummy node 
 | 4 | Cascodes less 10 mV for the body effect, nfet diode lengthened past the least width | nfet side passed, nfet cascode 10 mV short at ss, 1.3 V | `make opcheck` | check failed |
 | 5 | nfet cascode at a third of the DN budget, shifts of 20 and 22 mV | gmin stepping found states with the dummy node beyond a rail | `make opcheck` | check could not decide |
 | 6 | Divider of res_high_po, check without gmin of 1e-15, switch drop 12 mV, pfet shift 20.5 mV | check passed with 0.7 mV least slack; all five rows met | `make opcheck`; `signoff run signoff/pfd_cp.toml` at 260b97d | met |
+| 7 | Switch drivers with keepers, the first reset chain of 4 inverters | deadzone_gain 0.000 at tt, 1.2 V; UP never above 0.4 mV | `signoff sim signoff/pfd_cp.toml deadzone --corner tt` | deadzone_gain missed |
+| 8 | Reset chain of 12 inverters, ngspice's default trtol | deadzone_gain 0.89 to 1.16 at tt, 1.2 V, 1.04 to 1.07 at ss, 1.1 V, 1.02 to 1.07 at ff, 1.3 V; q0_fc 3.5, -19.9, 27.5 | `signoff sim` at those points | gain met there; net_ratio missed |
+| 9 | Chain of 10 from the study, default trtol | deadzone_gain 0.58 to 1.48, a miss at ss, 1.2 V, the 1.2 V points scattered; lock_step worst 6.42 mV | `signoff run signoff/pfd_cp.toml`, 8 cores, 22 min | gain missed |
+| 10 | trtol=1 in [spice] | deadzone_gain 1.06 to 1.26 at every point; net_ratio -21.1 to 23.3; lock_step worst 6.42 mV | `signoff run signoff/pfd_cp.toml`, 2 cores, 59 min | gain met; net_ratio and lock_step missed (attempt 1 of each) |
 
 ## Run times
 
-These are wall times of `signoff sim` at tt (1.2 V where a row is run at three supplies)
-on this machine, with one ngspice thread a run.
-
-| Bench | Seconds | Runs in CI |
+| Bench | CPU of one run | Runs in CI |
 |---|---|---|
-| pump | 5.6 for one run | 9 |
-| pump_mc | 5.3 for four samples on 8 cores | 40 |
-| line | 4.6 for one run | 3 |
-| recovery | 4.7 for one run | 9 |
+| pump | 5.6 s | 9 |
+| pump_mc | about 5 s a sample | 40 |
+| line | 4.6 s | 3 |
+| recovery | 4.7 s | 9 |
+| deadzone | about 4 min (2 min 25 s at ss, 1.2 V with trtol=1 on a lightly loaded core) | 9, and 9 more in the reset_one_gate fault |
+| lock | about 4 min (three copies of the block) | 9 |
 
-The whole `signoff run signoff/pfd_cp.toml` took 37 s on 8 cores (4 min 15 s of CPU), and
-`make opcheck` 12 s on 8 workers (20 runs).
+The first four are from `signoff sim` at tt on this machine. The two new benches cost
+minutes because each of their runs holds 11 (dead zone) or 6 (lock, three copies by two
+cycles) switching events, each resolved to a few picoseconds at reltol 1e-5 and trtol=1.
+A profile of the dead-zone deck at tt, 1.2 V counted 60,000 accepted time points, 40 % of
+them in the quiet stretches at 1 ns each and about 4,000 around each measured period's
+edges. A tenfold maximum step moved the run time by under 10 %. Without the keepers the
+same deck ran in about half the time, with the skew about doubled.
 
-`bash .ci/run` on a fresh clone of 33ffea0 with an empty HOME passed in 9 min 20 s on
-8 cores, with 23 min 13 s of CPU, of which pytest took 2 min 10 s. The sizing runs its
-curves one at a time, so it does not speed up with cores. CI was not timed on 2 cores.
-With 23 min of CPU in all it cannot take much more than that there, inside the hour.
+`signoff run signoff/pfd_cp.toml` on two cores took 59 min, with 89 min of CPU, of which
+the spec group took 50 min and the faults check 9 min. `make overlap` took 31 min on six
+cores (186 min of CPU), and `make mc-deadzone SAMPLES=40` 59 min on four cores shared with
+the study.
+
+`bash .ci/run` on a fresh clone of commit 2fbb2fe, pinned to two cores, reached the
+pfd_cp sign-off after 33 min (views and rings 3 min, sizing 3.5 min, operating-point check
+1 min, pytest 8 min with 646 passed, primitives sign-off 18 min with SIGNOFF PASS), and was
+stopped during it. With the 59 min of the pfd_cp run, CI takes about 92 min on two cores,
+twice the 45 min that the project allows. That limit is not met.

@@ -56,6 +56,13 @@ Crossing: ss -40 C 1.1 V, printed and not gating.
 | pfet cascode bias | xbias.xpb | 10.00 uA | 25.0 % | 10.61 uA | +6.13 % | ff -40 C 1.3 V | up | 0.350 V | pass |
 | nfet cascode bias | xbias.xnb | 10.00 uA | 25.0 % | 9.00 uA | -9.98 % | ss 100 C 1.1 V | up | 0.350 V | pass |
 
+### Rails: the node furthest beyond VSS and VDD over every point, state and CPOUT step, at most 100.0 mV
+
+| Rail | Node | Voltage | Beyond | Point | State | CPOUT | Result |
+|---|---|---|---|---|---|---|---|
+| VSS | xpump.xrb.x0.rb | 0.020 V | -19.7 mV | ss 100 C 1.1 V | up | 0.350 V | pass |
+| VDD | xpump.xu | 1.004 V | -95.7 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
+
 No amplifier is listed.
 
 Least slack: UP cascode 1 (xpump.xcu1), 0.7 mV over its margin at ss 100 C 1.1 V, state up, CPOUT 0.850 V.
@@ -111,5 +118,12 @@ Crossing ss -40 C 1.1 V (not gating)
 | pfet diode | xbias.xmp | 10.00 uA | 10.0 % | 9.98 uA | -0.19 % | ss -40 C 1.1 V | up | 0.350 V | holds |
 | pfet cascode bias | xbias.xpb | 10.00 uA | 25.0 % | 10.28 uA | +2.76 % | ss -40 C 1.1 V | up | 0.350 V | holds |
 | nfet cascode bias | xbias.xnb | 10.00 uA | 25.0 % | 7.84 uA | -21.57 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+
+### Rails at ss -40 C 1.1 V, not gating
+
+| Rail | Node | Voltage | Beyond | Point | State | CPOUT | Result |
+|---|---|---|---|---|---|---|---|
+| VSS | xpump.xrb.x0.rb | 0.022 V | -21.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| VDD | xpump.xu | 1.013 V | -86.7 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
 
 OPCHECK PASS

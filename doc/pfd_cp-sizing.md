@@ -12,5 +12,6 @@
 - Headroom for two devices at 1.1 V: UP 0.218 V, DN 0.318 V, after 12 mV of switch and 10 mV of margin a device.
 - Monte Carlo: 0.92 % sigma a copy; pfet mirror 0.91 %, nfet mirror 0.92 % (gm/Id 17.1 and 14.5 per volt).
 - Switch: switch_w9p00_l0p35_f4_r2, 49128 ohm a square for the pfet at 0.85 V.
+- Switch drivers: 99 fF of switch gates on each output (charge over VDD at tt). Stages inv_w0p42_l0p15_f1_r2 (2.3 fF), inv_w0p68_l0p15_f2_r2 (7.4 fF), inv_w1p10_l0p15_f4_r2 (24.1 fF), inv_w1p80_l0p15_f8_r2 (78.4 fF), driving 3.26, 3.25, 3.25, 1.26 times their input.
 - Switch nodes: UP 133.6 fF, DN 101.0 fF; dummy node 4.01 pF wanted, a MIM of 30.0 by 67.0 um; divider 3.64 kohm Thevenin, res_high_po_0p69 of L = 14.33 um each side.
 - Charge budget of a zero-error cycle at g = 0.97: 0.365 fC. A dummy node 10 mV from CPOUT costs 2.35 fC a cycle; the gain loss of the shared node is 3.2 %.

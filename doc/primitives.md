@@ -423,6 +423,36 @@ The multiplexer's figure is the pass gate alone, driven by an ideal edge into fo
 pass-gate loads. A designer sizing the reset delay from these must add the
 driving gate's own edge.
 
+## Driver inverters
+
+Three inverter sizes joined the sweep for the switch drivers of the PFD and pump
+(`DRIVER_SIZES` in `bakeplate/sweep.py`). The block's sizing picks each stage of a
+driver from these and the two gate sizes above. They are signed off as the other
+gates are: drc, lvs and pex, the gates bench, the pullup_missing fault's run and the
+delay bench.
+
+| Cell | Area (um2) | Wiring (fF) |
+|---|---|---|
+| inv_w0p68_l0p15_f2_r2 | 22.7 | 4.9 |
+| inv_w1p10_l0p15_f4_r2 | 51.6 | 10.4 |
+| inv_w1p80_l0p15_f8_r2 | 121.7 | 24.7 |
+
+Run: `bash .ci/run` on a fresh clone of commit 2fbb2fe, two cores, whose
+`signoff run signoff/primitives.toml` ended in SIGNOFF PASS with drc, lvs and pex
+clean for all 49 cells and every row met at all nine points (`wrong_outputs` 0 for
+each new inverter). The areas and wiring are that run's figures.
+
+The delay bench on the extracted cells, fan-out of four of their own size
+(`signoff sim signoff/primitives.toml delay --at vdd=1.1,1.2,1.3` on the same work tree,
+rise / fall in ps), with the least inverter for comparison from the same run:
+
+| Gate | tt, 1.2 V, 27 C | ss, 1.1 V, 100 C | ff, 1.3 V, -40 C |
+|---|---|---|---|
+| inv_w0p42_l0p15_f1_r2 | 225 / 123 | 300 / 203 | 169 / 87 |
+| inv_w0p68_l0p15_f2_r2 | 215 / 112 | 282 / 172 | 164 / 81 |
+| inv_w1p10_l0p15_f4_r2 | 206 / 102 | 267 / 150 | 160 / 75 |
+| inv_w1p80_l0p15_f8_r2 | 204 / 93 | 261 / 132 | 164 / 69 |
+
 ## Matched pair mismatch
 
 The pair bench was run with mismatch by `signoff sim signoff/primitives.toml pair
