@@ -1,11 +1,12 @@
 PYTHON ?= python3
 BUILD ?= build
 CONFIGS = signoff/primitives.toml signoff/pfd_cp.toml
+SIGNOFF_RUNS = $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 JOBS ?= 2
 SAMPLES ?= 40
 REQUIREMENTS = $(BUILD)/.requirements
 
-.PHONY: all views schematic netlist opcheck records overlap budget mc mc-deadzone signoff rings test clean
+.PHONY: all views schematic netlist opcheck records overlap budget mc mc-deadzone signoff $(SIGNOFF_RUNS) rings unit test clean
 
 all: signoff
 
@@ -22,7 +23,7 @@ NETLIST = bash xschem/netlist.sh xschem/pfd_cp.sch $(BUILD)/pfd_cp/sizes.tcl $(B
 
 # sizes, the primitives the sheets use, and the block's netlist from the xschem sheets
 schematic: views
-	$(PYTHON) -m designs.pfd_cp.sizing $(BUILD)
+	$(PYTHON) -m designs.pfd_cp.sizing $(BUILD) --jobs $(JOBS)
 	$(NETLIST)
 
 # the netlist alone, from sizes already built (a planted sheet fault needs no new sizing)
@@ -60,13 +61,11 @@ mc-deadzone: schematic
 	signoff sim signoff/pfd_cp.toml deadzone --corner tt --at vdd=1.2 --samples $(SAMPLES) \
 		--out $(BUILD)/signoff/pfd_cp.mc-deadzone
 
-# signoff exits 0 on PASS and OPEN, 1 on FAIL
-define run-signoff
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-endef
+# One sign-off run for each configuration; signoff exits 0 on PASS and OPEN, 1 on FAIL. The runs
+# go side by side, and beside the unit tests in `make test`: a fault's benches run one at a
+# time, and the other jobs keep the second core busy.
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 # the ring check on every ringed instance of the sweep
 rings: views
@@ -77,12 +76,14 @@ rings: views
 	done < $(BUILD)/rings.txt; exit $$status
 
 signoff: views schematic
-	$(run-signoff)
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) -O $(SIGNOFF_RUNS)
 
-# pytest keeps no cache and Python no bytecode in the source tree
+# pytest keeps no cache and Python no bytecode in the source tree, and its folders under build/
+unit:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=$(BUILD)/pytest tests
+
 test: rings opcheck
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
-	$(run-signoff)
+	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) -O unit $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf $(BUILD)

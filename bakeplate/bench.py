@@ -15,6 +15,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # still exits 0.
 FAILURE = re.compile(r"^\s*(Error\b|Warning: singular matrix)")
 
+# ngspice 45 runs its device models on num_threads OpenMP threads, 2 unless set, and does not
+# read OMP_NUM_THREADS. Two runs on two cores then spin against each other: a 4 s deck took
+# 70 s. Every deck sets one thread at the top of its control section.
+CONTROL = re.compile(r"^\.control[ \t]*$", re.MULTILINE | re.IGNORECASE)
+ONE_THREAD = "set num_threads=1"
+
 
 class BenchError(Exception):
     pass
@@ -43,6 +49,10 @@ def read_figures(text, name):
 
 def run_ngspice(deck, folder, timeout=300):
     """Run one deck in batch mode on one thread, in its own folder, and return its output."""
+    control = CONTROL.search(deck)
+    if control is None:
+        raise BenchError("the deck has no .control section, where its thread count is set")
+    deck = f"{deck[:control.end()]}\n{ONE_THREAD}{deck[control.end():]}"
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"

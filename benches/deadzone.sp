@@ -30,7 +30,10 @@ Vdiv div 0 PWL(0 0
 Xdut ref div sign iref cpout vdd 0 pfd_cp
 
 .control
-tran 1n 25.95u
+* The step may reach 10 ns in the quiet stretches. At ngspice's default, the 1 ns print step,
+* those stretches held 40 % of the run's points, and 10 ns moved no figure at tt, 1.2 V by
+* more than 2e-4 of a ratio (design notes, Run times).
+tran 1n 25.95u 0 10n
 
 * pump current at 0.6 V, UP held then DN held
 meas tran iup avg i(vcp) from=150n to=200n > /dev/null

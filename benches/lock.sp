@@ -23,7 +23,8 @@ Chigh cphigh 0 20p
 .ic v(cplow)=0.35 v(cpmid)=0.6 v(cphigh)=0.85
 
 .control
-tran 1n 8.95u
+* The step may reach 10 ns in the quiet stretches, as in the dead-zone deck.
+tran 1n 8.95u 0 10n
 
 * CPOUT 50 ns before the REF edges at 5 and 9 us; the cycle from 1 us is the first and is
 * not read

@@ -56,7 +56,7 @@ def replayed(tmp_path, monkeypatch):
         folder.mkdir(exist_ok=True)
         (folder / "stdout.txt").write_text(stdout)
         (folder / "stderr.txt").write_text(stderr)
-        return run_ngspice("* replayed\n.end\n", folder)
+        return run_ngspice("* replayed\n.control\n.endc\n.end\n", folder)
 
     return run
 
@@ -92,3 +92,18 @@ def test_singular_matrix_fails(tmp_path, circuit, node, analysis):
         run_ngspice(deck, tmp_path)
     log = (tmp_path / "run.log").read_text()
     assert "Note: Transient op finished successfully" in log
+
+
+# ngspice 45 leaves num_threads unset, runs on two threads, and ignores OMP_NUM_THREADS.
+def test_run_is_on_one_thread(tmp_path):
+    deck = "\n".join(["* threads", "V1 a 0 1", "R1 a 0 1k", ".control", "echo threads=$num_threads",
+                      "op", ".endc", ".end", ""])
+    output = run_ngspice(deck, tmp_path)
+    assert "threads=1" in output.splitlines()
+
+
+def test_deck_without_control_section_fails(tmp_path):
+    deck = "\n".join(["* no control", "V1 a 0 1", "R1 a 0 1k", ".op", ".end", ""])
+    with pytest.raises(BenchError, match="no .control section"):
+        run_ngspice(deck, tmp_path)
+    assert not (tmp_path / "run.sp").exists()

@@ -46,8 +46,8 @@ def deck(detector="ideal_detector overlap=1n", swap_inputs=False, stop=None, **s
     inputs = "div ref" if swap_inputs else "ref div"
     body = body.replace(instance, f"\nXdut {inputs} sign iref cpout vdd 0 stand_in\n")
     if stop:
-        assert "\ntran 1n 25.95u\n" in body
-        body = body.replace("\ntran 1n 25.95u\n", f"\ntran 1n {stop}\n")
+        assert "\ntran 1n 25.95u 0 10n\n" in body
+        body = body.replace("\ntran 1n 25.95u 0 10n\n", f"\ntran 1n {stop} 0 10n\n")
     return "\n".join([title, ".param vdd=1.2", OPTIONS, STAND_IN, cell, body])
 
 

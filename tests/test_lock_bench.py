@@ -26,8 +26,8 @@ def deck(overlap="1n", stop=None, **steering):
             f"Xsteering up dn SIGN CPOUT VDD VSS ideal_steering {parameters}\n"
             "Rref IREF VSS 10k\n.ends pfd_cp")
     if stop:
-        assert "\ntran 1n 8.95u\n" in body
-        body = body.replace("\ntran 1n 8.95u\n", f"\ntran 1n {stop}\n")
+        assert "\ntran 1n 8.95u 0 10n\n" in body
+        body = body.replace("\ntran 1n 8.95u 0 10n\n", f"\ntran 1n {stop} 0 10n\n")
     return "\n".join([title, ".param vdd=1.2", OPTIONS, STAND_IN, cell, body])
 
 

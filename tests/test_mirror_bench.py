@@ -227,7 +227,7 @@ def test_cascode_figure_missing_beside_the_ratio_fails():
 
 def test_failed_simulation_fails(tmp_path):
     with pytest.raises(BenchError, match="ngspice failed"):
-        run_ngspice("broken deck\nX1 a b nosuchcell\n.end\n", tmp_path)
+        run_ngspice("broken deck\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n", tmp_path)
 
 
 @pytest.mark.parametrize("cell", ["nosuchcell", "ideal_n"])

@@ -54,7 +54,7 @@ def test_sweep_covers_every_gate_at_two_sizes():
 
 
 def test_simulation_tolerances_are_tighter_than_defaults():
-    options = dict(item.split("=") for item in CONFIG["spice"]["options"].split())
+    options = dict(item.split("=") for item in CONFIG["spice"]["options"].split() if "=" in item)
     for name, default in DEFAULTS.items():
         assert float(options[name]) < default, name
 

@@ -1,14 +1,16 @@
 """Sizing of the PFD and charge pump, derived from the targets and from ngspice curves of the kit's devices.
 
-`python3 -m designs.pfd_cp.sizing build` writes build/pfd_cp/sizes.tcl for the schematics,
+`python3 -m designs.pfd_cp.sizing build [--jobs N]` writes build/pfd_cp/sizes.tcl for the schematics,
 build/pfd_cp/assumptions.json for the operating-point check and build/pfd_cp/sizing.md.
 """
 
+import argparse
 import functools
 import json
 import math
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bakeplate.bench import BenchError, read_figures, run_ngspice
@@ -72,6 +74,7 @@ MIM_SIDE_MAX = 30.0        # um, a side of the MIM capacitor
 # lands on a state with the dummy node beyond a rail, and ngspice reports no trouble.
 RESISTOR = "res_high_po_0p69"
 VDS_CURVE = 0.3
+JOBS = 1                   # ngspice runs at a time, from --jobs
 DENSITIES = [10 ** (exponent / 20) * 1e-9 for exponent in range(0, 101)]  # 1 nA to 100 uA a square
 
 
@@ -137,6 +140,12 @@ def curve(polarity, length, process, temp, build):
     return read_curve(data)
 
 
+def at_corners(function):
+    """function(name, process, temp) at every corner, JOBS runs at a time, in the corners' order."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        return list(pool.map(lambda corner: function(*corner), corners()))
+
+
 def at_density(rows, density):
     """The curve's point nearest above the density (Vgs rises with it)."""
     for row in rows:
@@ -146,8 +155,8 @@ def at_density(rows, density):
 
 
 def worst(build, polarity, length, density, key, pick=max):
-    return pick(at_density(curve(polarity, length, process, temp, build), density)[key]
-                for _, process, temp in corners())
+    rows = at_corners(lambda _, process, temp: curve(polarity, length, process, temp, build))
+    return pick(at_density(curve_rows, density)[key] for curve_rows in rows)
 
 
 def densest(build, polarity, length, vdsat_limit):
@@ -275,12 +284,13 @@ def switch_deck(length, process, temp):
 
 def switch_size(build):
     length = MODELS[MODEL["p"]][1]
-    resistance = 0
-    for name, process, temp in corners():
+
+    def ron(name, process, temp):
         folder = Path(build) / "pfd_cp" / "curves" / f"switch_{name}"
         output = run_ngspice(switch_deck(length, process, temp), folder)
-        value = float(next(line for line in output.splitlines() if line.strip().startswith("ron")).split("=")[1])
-        resistance = max(resistance, value)
+        return float(next(line for line in output.splitlines() if line.strip().startswith("ron")).split("=")[1])
+
+    resistance = max(at_corners(ron))
     pfet_width = 10 * length * resistance / (SWITCH_DROP / ICP)
     fingers = fingers_of(pfet_width / SWITCH_RATIO)
     nfet_width = ceil_to(pfet_width / SWITCH_RATIO / fingers, 0.5)
@@ -380,7 +390,8 @@ def driver_chain(build, load):
     """
     sizes = sorted(GATE_SIZES[:1] + DRIVER_SIZES + GATE_SIZES[1:],
                    key=lambda size: size[0] * size[2])
-    inputs = {size: inverter_input(build, size) for size in sizes}
+    with ThreadPoolExecutor(JOBS) as pool:
+        inputs = dict(zip(sizes, pool.map(lambda size: inverter_input(build, size), sizes)))
     first = sizes[0]
     chain = [first]
     for stage in range(1, DRIVER_STAGES):
@@ -560,7 +571,15 @@ def primitives(sizes, build):
 
 
 def main(argv):
-    build = Path(argv[1] if len(argv) > 1 else "build")
+    global JOBS
+    parser = argparse.ArgumentParser(prog="designs.pfd_cp.sizing")
+    parser.add_argument("build", nargs="?", default="build")
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv[1:])
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    JOBS = args.jobs
+    build = Path(args.build)
     sizes = size(build)
     primitives(sizes, build)
     folder = build / "pfd_cp"

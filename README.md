@@ -57,7 +57,12 @@ The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
 ## Commands
 
     make        # install the Python packages, build every layout and netlist, then signoff run
-    make test   # the same set-up, the unit tests, the ring and operating-point checks, then signoff run (CI runs this)
+    make test   # the same set-up, the ring and operating-point checks, then the unit tests and signoff run (CI runs this)
+
+Both commands run `signoff run` on `signoff/primitives.toml` and `signoff/pfd_cp.toml`
+side by side, and `make test` runs the unit tests beside them, each job's output printed
+whole when it ends. `JOBS=N` sets the ngspice runs that the sizing and the operating-point
+check start at a time (2 unless set).
 
 More targets serve the block while it is designed:
 
@@ -71,7 +76,7 @@ More targets serve the block while it is designed:
     make netlist        # the block's netlist alone, from sizes already built
 
 `make`, `make test`, `make schematic`, `make opcheck` and `make overlap` write
-their results under `build/` only. The committed records
+their results under `build/` only; the unit tests keep their folders in `build/pytest`. The committed records
 `doc/pfd_cp-sizing.md`, `doc/pfd_cp-operating-point.md`, `doc/pfd_cp-overlap.md`
 and `doc/pfd_cp-budget.md` are copied from the build by `make records`, once the
 operating-point check and the study have passed and after a `signoff run`.
