@@ -3,15 +3,16 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vcp cpout 0 0.6
 
-* Two REF pulses hold UP, then two DIV pulses hold DN (the first clears UP), and a last REF
-* pulse clears both, so the detector is idle from any start when the periods begin.
-* Periods start at 1, 5 and 9 us with SIGN low and at 14, 18 and 22 us with SIGN high,
-* each with offsets 0, +30 ps and -30 ps (REF leading is positive). SIGN moves at 13.5 us,
-* between the two sets, while both outputs are low.
-Vsign sign 0 PWL(0 0 13.5u 0 13.501u {vdd})
+* Two REF pulses hold UP from any start (the first clears a held DN). SIGN is high at first, so
+* the held UP turns the DN switch on, and low from 250 ns, which turns the UP switch on; a DIV
+* pulse then clears both, and the detector is idle when the periods begin. This reads both
+* currents with one reset, where holding UP and then DN took two. Periods start at 1, 5 and
+* 9 us with SIGN low and at 14, 18 and 22 us with SIGN high, each with offsets 0, +30 ps and
+* -30 ps (REF leading is positive). SIGN moves at 13.5 us, between the two sets, while both
+* outputs are low.
+Vsign sign 0 PWL(0 {vdd} 250n {vdd} 251n 0 13.5u 0 13.501u {vdd})
 Vref ref 0 PWL(0 0
 + 10n 0 11n {vdd} 26n {vdd} 27n 0 50n 0 51n {vdd} 66n {vdd} 67n 0
-+ 450n 0 451n {vdd} 466n {vdd} 467n 0
 + 1u 0 1.001u {vdd} 1.016u {vdd} 1.017u 0
 + 5u 0 5.001u {vdd} 5.016u {vdd} 5.017u 0
 + 9u 0 9.001u {vdd} 9.016u {vdd} 9.017u 0
@@ -19,7 +20,7 @@ Vref ref 0 PWL(0 0
 + 18u 0 18.001u {vdd} 18.016u {vdd} 18.017u 0
 + 22u 0 22.001u {vdd} 22.016u {vdd} 22.017u 0)
 Vdiv div 0 PWL(0 0
-+ 210n 0 211n {vdd} 226n {vdd} 227n 0 250n 0 251n {vdd} 266n {vdd} 267n 0
++ 450n 0 451n {vdd} 466n {vdd} 467n 0
 + 1u 0 1.001u {vdd} 1.016u {vdd} 1.017u 0
 + 5.00003u 0 5.00103u {vdd} 5.01603u {vdd} 5.01703u 0
 + 8.99997u 0 9.00097u {vdd} 9.01597u {vdd} 9.01697u 0
@@ -35,9 +36,9 @@ Xdut ref div sign iref cpout vdd 0 pfd_cp
 * more than 2e-4 of a ratio (design notes, Run times).
 tran 1n 25.95u 0 10n
 
-* pump current at 0.6 V, UP held then DN held
-meas tran iup avg i(vcp) from=150n to=200n > /dev/null
-meas tran idn avg i(vcp) from=350n to=400n > /dev/null
+* pump current at 0.6 V from the held UP: DN on (SIGN high), then UP on (SIGN low)
+meas tran idn avg i(vcp) from=150n to=200n > /dev/null
+meas tran iup avg i(vcp) from=350n to=400n > /dev/null
 let icp = (iup - idn) / 2
 let scale = icp
 if icp lt 45e-6

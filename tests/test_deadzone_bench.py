@@ -108,7 +108,7 @@ def test_weak_pump_is_divided_by_45ua(tmp_path):
 
 
 def test_stuck_pump_reads_above_the_limit(tmp_path):
-    # UP held reads 50 uA and DN held 0, so I is 45 uA, and Q is 50 uA for 4 us
+    # UP on reads 50 uA and DN on 0, so I is 45 uA, and Q is 50 uA for 4 us
     read = run(tmp_path, stuck=1)
     assert read["icp_ua"] == pytest.approx([25], abs=0.01)
     stuck = 50e-6 * 4e-6 / (45e-6 * 30e-12)
@@ -117,10 +117,12 @@ def test_stuck_pump_reads_above_the_limit(tmp_path):
 
 
 def test_sign_high_reverses_the_expected_sign(tmp_path):
-    # a multiplexer that ignores SIGN reads -1 in both SIGN high cases
+    # A multiplexer that ignores SIGN reads negative in both SIGN high cases. The held UP
+    # then turns the UP switch on in both SIGN states, so Icp reads 0 and I is 45 uA.
     read = run(tmp_path, swap=0)
-    assert read["net_ratio"] == pytest.approx([1, 1, -1, -1], abs=0.01)
-    assert read["gain_ratio"] == pytest.approx([1, 1, -1, -1], abs=0.01)
+    assert read["icp_ua"] == pytest.approx([0], abs=0.01)
+    assert read["net_ratio"] == pytest.approx([50 / 45, 50 / 45, -50 / 45, -50 / 45], abs=0.01)
+    assert read["gain_ratio"] == pytest.approx([50 / 45, 50 / 45, -50 / 45, -50 / 45], abs=0.01)
 
 
 def test_swapped_edges_read_negative(tmp_path):

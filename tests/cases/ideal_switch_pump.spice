@@ -71,9 +71,9 @@ Bdn_out CPOUT sink I = 0.1 * v(CPOUT, sink) * v(on_dn, VSS)
 Bdn_dummy dummy sink I = 0.1 * v(dummy, sink) * (1 - v(on_dn, VSS))
 Csink sink VSS {cs}
 
-* dummy node
-Ehold hold VSS CPOUT VSS 1
-Rhold hold dummy {hold}
+* dummy node: a copy of CPOUT through {hold}, in its Norton form, which KLU solves where a
+* controlled voltage source in series stopped the lock deck with "Timestep too small"
+Bhold VSS dummy I = (v(CPOUT, VSS) - v(dummy, VSS)) / {hold}
 Cdummy dummy VSS {cd}
 
 * idle current
