@@ -62,14 +62,10 @@ mc-deadzone: schematic
 		--out $(BUILD)/signoff/pfd_cp.mc-deadzone
 
 # One sign-off run for each configuration; signoff exits 0 on PASS and OPEN, 1 on FAIL. The runs
-# go side by side, and beside the unit tests in `make test`. The block's run is the longest
-# and ends in its fault's nine dead-zone runs, one at a time, so it goes first and the
-# primitives' run and the unit tests fill the spare core at a lower priority.
-LATER = nice -n 19
-signoff-primitives unit: PRIORITY = $(LATER)
-
+# go side by side, and beside the unit tests in `make test`, so that the two cores of CI stay
+# busy while one run waits on its last benches.
 $(SIGNOFF_RUNS): signoff-%:
-	$(PRIORITY) signoff run signoff/$*.toml
+	signoff run signoff/$*.toml
 
 # the ring check on every ringed instance of the sweep
 rings: views
@@ -84,7 +80,7 @@ signoff: views schematic
 
 # pytest keeps no cache and Python no bytecode in the source tree, and its folders under build/
 unit:
-	PYTHONDONTWRITEBYTECODE=1 $(PRIORITY) $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=$(BUILD)/pytest tests
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=$(BUILD)/pytest tests
 
 test: rings opcheck
 	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) -O unit $(SIGNOFF_RUNS)

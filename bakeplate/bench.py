@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +21,11 @@ FAILURE = re.compile(r"^\s*(Error\b|Warning: singular matrix)")
 # 70 s. Every deck sets one thread at the top of its control section.
 CONTROL = re.compile(r"^\.control[ \t]*$", re.MULTILINE | re.IGNORECASE)
 ONE_THREAD = "set num_threads=1"
+
+# A run that cannot finish is stopped by the CPU time it has used, which other jobs on the
+# same cores do not eat into, as they do into a wall-clock limit. Our longest deck takes about
+# 90 s of one core.
+CPU_SECONDS = 1800
 
 
 class BenchError(Exception):
@@ -47,8 +53,11 @@ def read_figures(text, name):
     return values
 
 
-def run_ngspice(deck, folder, timeout=300):
-    """Run one deck in batch mode on one thread, in its own folder, and return its output."""
+def run_ngspice(deck, folder, cpu_seconds=CPU_SECONDS):
+    """Run one deck in batch mode on one thread, in its own folder, and return its output.
+
+    The run fails once it has used cpu_seconds of CPU; None sets no limit.
+    """
     control = CONTROL.search(deck)
     if control is None:
         raise BenchError("the deck has no .control section, where its thread count is set")
@@ -58,16 +67,18 @@ def run_ngspice(deck, folder, timeout=300):
     path = folder / "run.sp"
     path.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    # prlimit (util-linux) sets the limit, where a preexec_fn would not be safe beside the
+    # sizing's threads
+    limit = ["prlimit", f"--cpu={cpu_seconds}:{cpu_seconds + 10}"] if cpu_seconds else []
     try:
-        run = subprocess.run(["ngspice", "-b", "-n", str(path)], cwd=folder, env=env,
-                             capture_output=True, text=True, timeout=timeout,
-                             stdin=subprocess.DEVNULL)
+        run = subprocess.run([*limit, "ngspice", "-b", "-n", str(path)], cwd=folder, env=env,
+                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError as err:
-        raise BenchError("ngspice is not on PATH") from err
-    except subprocess.TimeoutExpired as err:
-        raise BenchError(f"ngspice did not finish {path}") from err
+        raise BenchError(f"{limit[0] if limit else 'ngspice'} is not on PATH") from err
     output = run.stdout + run.stderr
     (folder / "run.log").write_text(output)
+    if run.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise BenchError(f"ngspice did not finish {path} within {cpu_seconds} s of CPU")
 
     # The streams are split apart and at carriage returns, because ngspice can leave stdout
     # in the middle of a progress line and a message can follow one on the same line.

@@ -107,3 +107,11 @@ def test_deck_without_control_section_fails(tmp_path):
     with pytest.raises(BenchError, match="no .control section"):
         run_ngspice(deck, tmp_path)
     assert not (tmp_path / "run.sp").exists()
+
+
+def test_run_past_its_cpu_limit_fails(tmp_path):
+    # a million time points of a 1 GHz sine take far more than a second of CPU
+    deck = "\n".join(["* long", "V1 a 0 sin(0 1 1G)", "R1 a b 1k", "C1 b 0 1p", ".control",
+                      "tran 1p 1u", ".endc", ".end", ""])
+    with pytest.raises(BenchError, match="within 1 s of CPU"):
+        run_ngspice(deck, tmp_path, cpu_seconds=1)

@@ -333,8 +333,8 @@ def test_unknown_device_path_fails(tmp_path, capsys):
 def test_garbled_value_fails(tmp_path, capsys, monkeypatch):
     real = opcheck.run_ngspice
 
-    def planted(deck, folder, timeout=300):
-        output = real(deck, folder, timeout)
+    def planted(deck, folder, **limits):
+        output = real(deck, folder, **limits)
         data = Path(folder) / "sweep_1.txt"
         lines = data.read_text().split("\n")
         lines[3] = lines[3].replace("e-01", "e-0x", 1)

@@ -430,8 +430,8 @@ def worst_skew(skews):
 
 def run_drive(netlist, cells, point, library, options, folder, widths=WIDTHS):
     deck, probes = drive_deck(netlist, cells, point, library, timing(options), widths)
-    # Study runs can take minutes of a core each, past run_ngspice's watchdog, so they have none.
-    checked(run_ngspice(deck, folder, timeout=None), folder)
+    # Study runs can take many minutes of a core each, so they have no CPU limit.
+    checked(run_ngspice(deck, folder, cpu_seconds=None), folder)
     data = read_columns(Path(folder) / "drive.txt", probes)
     return drive_result(data, point.vdd, schedule(widths)[0], widths)
 
@@ -476,7 +476,7 @@ def skew_deck(netlist, cells, point, library, options):
 
 def run_skew(netlist, cells, point, library, options, folder):
     deck = skew_deck(netlist, cells, point, library, options)
-    output = checked(run_ngspice(deck, folder, timeout=None), folder)
+    output = checked(run_ngspice(deck, folder, cpu_seconds=None), folder)
     even, skewed = one(output, "even_fc"), one(output, "skewed_fc")
     return {"even_fc": even, "skewed_fc": skewed,
             "s_fc_per_ps": (skewed - even) / (SKEW_TEST * 1e12)}
@@ -515,7 +515,7 @@ def run_delay(cards, point, library, options, folder, delay, bench=DEADZONE):
     # transient stopped with "Timestep too small"; such a run is kept as stopped and never
     # counts as meeting the row.
     try:
-        output = checked(run_ngspice(deck, folder, timeout=None), folder)
+        output = checked(run_ngspice(deck, folder, cpu_seconds=None), folder)
     except (BenchError, StudyError):
         log = folder / "run.log"
         text = log.read_text() if log.is_file() else ""
@@ -586,7 +586,7 @@ def run_chain(netlist, cells, point, library, options, folder):
     """The detector's output pulse at zero offset for each chain length, the shorter of UP and DN,
     from the third pair of edges (the first leaves the detector idle from any start)."""
     deck, probes = chain_deck(netlist, cells, point, library, timing(options))
-    checked(run_ngspice(deck, folder, timeout=None), folder)
+    checked(run_ngspice(deck, folder, cpu_seconds=None), folder)
     data = read_columns(Path(folder) / "chain.txt", probes)
     start = 2 * INPUT_PERIOD
     widths = {}

@@ -245,9 +245,10 @@ in the record was recomputed from the run's own figures.
 ## Dead-zone and lock benches
 
 `benches/deadzone.sp` holds CPOUT at 0.6 V and drives the thesis stimulus (250 kHz, 1 ns
-edges, 15 ns pulses). It first holds UP with two REF pulses and DN with two DIV pulses,
-reading Iup and Idn at 0.6 V, and clears both with a last REF pulse. Then six periods of
-4 us follow in the same transient, offsets 0, +30 ps and -30 ps with SIGN low and again
+edges, 15 ns pulses). It first holds UP with two REF pulses, the first of which clears a
+held DN. SIGN starts high, so the held UP turns the DN switch on and the deck reads Idn at
+0.6 V; SIGN falls at 250 ns and the deck reads Iup; a DIV pulse then clears both. Then six
+periods of 4 us follow in the same transient, offsets 0, +30 ps and -30 ps with SIGN low and again
 with SIGN high. SIGN moves in a gap of 1 us between the two sets, while both outputs are
 low. Q is the integral of the holding source's current over each whole period, from 50 ns
 before its REF edge to 50 ns before the next. The periods are independent because each
@@ -255,6 +256,14 @@ starts with the detector idle after a reset, CPOUT held by its source and every 
 settled: the slowest node is the dummy node, whose 3.6 kohm and 4 pF settle in 15 ns, and
 the mirror gates settle in about 150 ns. The deck fails when its transient ends before the
 last window, since ngspice's integral cuts a window short without a word.
+
+Until commit 570be9a the set-up held UP and then DN, with two resets; the SIGN swap reads
+both currents with one reset, and the run has 10 % fewer time points. At tt, 1.2 V (ngspice
+with KLU on a signoff run folder) Icp moved from 50.103 to 50.089 uA, q0_fc with SIGN low
+from 3.773 to 3.766 and the gain ratios by up to 0.005. That 0.007 fC is how far the first
+period still remembers a different set-up 550 ns before it, against the 0.05 in each ratio
+that the tolerance study allows. A multiplexer that ignores SIGN now also reads Icp as 0, so
+I falls to 45 uA (tests/test_deadzone_bench.py).
 
 `benches/lock.sp` puts three copies of the block on the same zero-offset stimulus, each with
 20 pF from CPOUT to ground, started at 0.35, 0.6 and 0.85 V by .ic. step_mv is the change of

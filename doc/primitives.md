@@ -539,3 +539,11 @@ packages and generating every unit device. The 2-core figure is under
 The gates bench and the fault pullup_missing, which reruns it on the faulty
 layout and on the clean one, take most of the added time. `.ci/run` adds only its
 tool checks to `make test`.
+
+From commit 570be9a the primitives' benches run with KLU in place of Sparse 1.3
+(`[spice]` of `signoff/primitives.toml`). The gates bench at tt, 1.2 V, run by hand
+with ngspice on the folder of a `signoff run`, took 37.4 s with Sparse 1.3 and 19.0 s
+with KLU, and printed the same figures in every digit. `signoff run
+signoff/primitives.toml --only spec` then passed all five rows on four cores. Inside
+`make test`, this run now goes beside the block's run and the unit tests, at a lower
+priority (the block's design notes, Run times, give the whole of CI).
