@@ -151,8 +151,11 @@ affects a record.
      - ``tests/test_sweep.py::test_simulation_tolerances_are_tighter_than_defaults``.
        ``signoff/pfd_cp.toml`` adds trtol=1: with the default, deadzone_gain
        at ss, 1.2 V scattered from 0.58 to 1.48 and with trtol=1 read 1.09 to
-       1.11 (pump design notes, section Dead-zone and lock benches). The
-       tolerance study waits (``plan:study:convergence``).
+       1.11 (pump design notes, section Dead-zone and lock benches). A 10 ns
+       maximum step and the KLU solver moved no dead-zone figure at tt, 1.2 V
+       by more than 2e-4 of a ratio, nor a lock step by more than 1 uV (pump
+       design notes, section Run times). The tolerance study waits
+       (``plan:study:convergence``).
    * - DR13
      - With CPOUT at VDD the UP replica carries almost nothing, so the loop
        trims the DN sink off and the synthesizer never pulls back from the

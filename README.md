@@ -51,7 +51,8 @@ supplies, and `make rings` runs the check on each.
 ## Tools
 
 The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Python packages are in
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool, with `prlimit` from util-linux,
+which caps the CPU time of each of our own ngspice runs. Python packages are in
 `requirements.txt`.
 
 ## Commands

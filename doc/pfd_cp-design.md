@@ -257,7 +257,7 @@ settled: the slowest node is the dummy node, whose 3.6 kohm and 4 pF settle in 1
 the mirror gates settle in about 150 ns. The deck fails when its transient ends before the
 last window, since ngspice's integral cuts a window short without a word.
 
-Until commit 570be9a the set-up held UP and then DN, with two resets; the SIGN swap reads
+Before commit d8f3ee2 the set-up held UP and then DN, with two resets; the SIGN swap reads
 both currents with one reset, and the run has 10 % fewer time points. At tt, 1.2 V (ngspice
 with KLU on a signoff run folder) Icp moved from 50.103 to 50.089 uA, q0_fc with SIGN low
 from 3.773 to 3.766 and the gain ratios by up to 0.005. That 0.007 fC is how far the first
@@ -392,30 +392,71 @@ row. UP falls from 49.93 uA at 0.35 V to 47.20 uA at 0.85 V, and the dummy node 
 
 ## Run times
 
-| Bench | CPU of one run | Runs in CI |
+One run of each bench, on one core and one ngspice thread, at tt, 1.2 V:
+
+| Bench | One run | Runs in CI |
 |---|---|---|
 | pump | 5.6 s | 9 |
 | pump_mc | about 5 s a sample | 40 |
 | line | 4.6 s | 3 |
 | recovery | 4.7 s | 9 |
-| deadzone | about 4 min (2 min 25 s at ss, 1.2 V with trtol=1 on a lightly loaded core) | 9, and 9 more in the reset_one_gate fault |
-| lock | about 4 min (three copies of the block) | 9 |
+| deadzone | 79 s (119 s at commit 687fd30) | 9, and 9 more in the reset_one_gate fault |
+| lock | 70 s (91 s with Sparse 1.3 and the 10 ns step) | 9 |
 
-The first four are from `signoff sim` at tt on this machine. The two new benches cost
-minutes because each of their runs holds 11 (dead zone) or 6 (lock, three copies by two
-cycles) switching events, each resolved to a few picoseconds at reltol 1e-5 and trtol=1.
-A profile of the dead-zone deck at tt, 1.2 V counted 60,000 accepted time points, 40 % of
-them in the quiet stretches at 1 ns each and about 4,000 around each measured period's
-edges. A tenfold maximum step moved the run time by under 10 %. Without the keepers the
-same deck ran in about half the time, with the skew about doubled.
+The first four are from `signoff sim` at tt. The dead-zone and lock figures are ngspice
+run by hand on the decks of a `signoff sim` run folder, four runs at a time on four cores
+of this machine. Three changes brought the two long decks down:
 
-`signoff run signoff/pfd_cp.toml` on two cores took 59 min, with 89 min of CPU, of which
-the spec group took 50 min and the faults check 9 min. `make overlap` took 31 min on six
-cores (186 min of CPU), and `make mc-deadzone SAMPLES=40` 59 min on four cores shared with
-the study.
+- A maximum step of 10 ns. ngspice had used the 1 ns print step as its largest, and the
+  quiet stretches between edges held 40 % of the dead-zone run's 60,024 accepted points.
+  With 10 ns the run took 36,868 and every figure moved by at most 2e-4 of a ratio; the
+  lock deck went from 16,786 points to 8,758 with step_mv unchanged to five digits. The
+  earlier note here, that a tenfold maximum step moved the run time by under 10 %, did not
+  hold when measured again and is withdrawn.
+- KLU in place of Sparse 1.3 (`[spice]` options): dead zone 88.6 to 79.2 s, lock 90.9 to
+  70.3 s, with the same figures to 2e-4 of a ratio and 1 uV of a step. KLU stopped the lock
+  deck's ideal stand-in with "Timestep too small" on its dummy node, a controlled voltage
+  source in series with a resistor; written as the same copy in Norton form, the stand-in
+  passes every case as before.
+- The dead-zone set-up reads both currents from one held UP (Dead-zone and lock benches),
+  33,120 points where there were 36,868.
 
-`bash .ci/run` on a fresh clone of commit 2fbb2fe, pinned to two cores, reached the
-pfd_cp sign-off after 33 min (views and rings 3 min, sizing 3.5 min, operating-point check
-1 min, pytest 8 min with 646 passed, primitives sign-off 18 min with SIGNOFF PASS), and was
-stopped during it. With the 59 min of the pfd_cp run, CI takes about 92 min on two cores,
-twice the 45 min that the project allows. That limit is not met.
+The long decks still cost a minute or more each because every measured edge is resolved
+in steps of about a picosecond over some 3 ns at reltol 1e-5 and trtol=1: about 3,700
+points a period.
+
+ngspice 45 runs its device models on two OpenMP threads unless num_threads is set, and it
+does not read OMP_NUM_THREADS, which our runs set. signoff sets num_threads=1 in its own
+runs; until commit 570be9a our own runs (sizing, operating-point check, study and unit
+tests) used two threads each. Two such runs on the same two cores took 70 s each, where one
+took 4 s. `bench.run_ngspice` now sets one thread at the top of every control section and
+refuses a deck without one. The 31 min of `make overlap` below and the earlier
+`make mc-deadzone` times were taken with two threads a run.
+
+A run of our own now stops when it has used 1800 s of CPU, which `prlimit` sets, in place
+of a 300 s wall-clock limit. Under the load of a two-core CI with the unit tests at the
+lowest priority (commit d8f3ee2), the wall-clock limit stopped healthy runs of the dead-zone
+stand-in, failing two tests and five fixtures.
+
+`make test` runs the two sign-off runs and the unit tests side by side (`make -j -O`), so
+that the second core has work while one run waits on its last benches. The sizing runs its
+corner curves two at a time (`JOBS`), with the same sizes to the byte.
+
+`bash .ci/run` on fresh clones with an empty HOME:
+
+| Commit | Cores | Whole | CPU | Result |
+|---|---|---|---|---|
+| 2fbb2fe | 2 | about 92 min (33 min to the block's sign-off, which took 59 min alone) | | stopped in the block's sign-off |
+| 570be9a | 2 | 45.4 min | 86 min | passed, SIGNOFF PASS and OPEN; over the limit |
+| d8f3ee2 | 2 | 36.2 min | 69 min | failed: unit tests stopped by the wall-clock limit |
+| 7c3a511 | 2 | 38.4 min (2305 s) | 73 min | passed: 650 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
+
+The 2-core runs are pinned with `taskset -c 0,1`. The limit is 45 minutes on two cores.
+Inside the 2-core run of commit 7c3a511 the unit tests took 13 min, the primitives' spec
+and faults checks 531 s and 503 s, and the block's 1852 s and 294 s, all side by side. The
+block's figures equal those of the run of commit 2fbb2fe to four digits
+(deadzone/schematic worst 23.27, lock_step/schematic worst 6.42 mV).
+
+Earlier figures: `signoff run signoff/pfd_cp.toml` alone on two cores, at commit 2fbb2fe's
+work tree, took 59 min with 89 min of CPU. `make overlap` took 31 min on six cores (186 min
+of CPU), and `make mc-deadzone SAMPLES=40` 59 min on four cores shared with the study.
