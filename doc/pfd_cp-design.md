@@ -450,6 +450,7 @@ corner curves two at a time (`JOBS`), with the same sizes to the byte.
 | 570be9a | 2 | 45.4 min | 86 min | passed, SIGNOFF PASS and OPEN; over the limit |
 | d8f3ee2 | 2 | 36.2 min | 69 min | failed: unit tests stopped by the wall-clock limit |
 | 7c3a511 | 2 | 38.4 min (2305 s) | 73 min | passed: 650 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
+| 9655140 | 8 | 13.2 min (793 s) | 73 min | passed, as above; the unit tests took 7.6 min |
 
 The 2-core runs are pinned with `taskset -c 0,1`. The limit is 45 minutes on two cores.
 Inside the 2-core run of commit 7c3a511 the unit tests took 13 min, the primitives' spec
