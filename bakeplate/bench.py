@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import signal
 import subprocess
@@ -66,12 +65,11 @@ def run_ngspice(deck, folder, cpu_seconds=CPU_SECONDS):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     # prlimit (util-linux) sets the limit, where a preexec_fn would not be safe beside the
     # sizing's threads
     limit = ["prlimit", f"--cpu={cpu_seconds}:{cpu_seconds + 10}"] if cpu_seconds else []
     try:
-        run = subprocess.run([*limit, "ngspice", "-b", "-n", str(path)], cwd=folder, env=env,
+        run = subprocess.run([*limit, "ngspice", "-b", "-n", str(path)], cwd=folder,
                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError as err:
         raise BenchError(f"{limit[0] if limit else 'ngspice'} is not on PATH") from err

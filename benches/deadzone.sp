@@ -5,11 +5,10 @@ Vcp cpout 0 0.6
 
 * Two REF pulses hold UP from any start (the first clears a held DN). SIGN is high at first, so
 * the held UP turns the DN switch on, and low from 250 ns, which turns the UP switch on; a DIV
-* pulse then clears both, and the detector is idle when the periods begin. This reads both
-* currents with one reset, where holding UP and then DN took two. Periods start at 1, 5 and
-* 9 us with SIGN low and at 14, 18 and 22 us with SIGN high, each with offsets 0, +30 ps and
-* -30 ps (REF leading is positive). SIGN moves at 13.5 us, between the two sets, while both
-* outputs are low.
+* pulse then clears both, and the detector is idle when the periods begin: both currents with
+* one reset. Periods start at 1, 5 and 9 us with SIGN low and at 14, 18 and 22 us with SIGN
+* high, each with offsets 0, +30 ps and -30 ps (REF leading is positive). SIGN moves at
+* 13.5 us, between the two sets, while both outputs are low.
 Vsign sign 0 PWL(0 {vdd} 250n {vdd} 251n 0 13.5u 0 13.501u {vdd})
 Vref ref 0 PWL(0 0
 + 10n 0 11n {vdd} 26n {vdd} 27n 0 50n 0 51n {vdd} 66n {vdd} 67n 0

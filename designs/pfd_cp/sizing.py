@@ -154,9 +154,13 @@ def at_density(rows, density):
     raise ValueError(f"density {density:.3g} A a square is beyond the curve")
 
 
+@functools.cache
+def corner_curves(polarity, length, build):
+    return at_corners(lambda _, process, temp: curve(polarity, length, process, temp, build))
+
+
 def worst(build, polarity, length, density, key, pick=max):
-    rows = at_corners(lambda _, process, temp: curve(polarity, length, process, temp, build))
-    return pick(at_density(curve_rows, density)[key] for curve_rows in rows)
+    return pick(at_density(rows, density)[key] for rows in corner_curves(polarity, length, build))
 
 
 def densest(build, polarity, length, vdsat_limit):
