@@ -6,7 +6,7 @@ JOBS ?= 2
 SAMPLES ?= 40
 REQUIREMENTS = $(BUILD)/.requirements
 
-.PHONY: all views schematic netlist opcheck records overlap budget mc mc-deadzone signoff $(SIGNOFF_RUNS) rings unit test clean
+.PHONY: all views schematic netlist opcheck follower records overlap budget mc mc-deadzone signoff $(SIGNOFF_RUNS) rings unit test clean
 
 all: signoff
 
@@ -37,15 +37,20 @@ opcheck: schematic
 		--config signoff/pfd_cp.toml --out $(BUILD)/pfd_cp/opcheck --jobs $(JOBS) \
 		--table $(BUILD)/pfd_cp/operating-point.md
 
-# the zero-error charge budget term by term, from the last signoff run and overlap study
+# the dummy-node driver's tracking error, output resistance and random offset
+follower: schematic
+	$(PYTHON) -m designs.pfd_cp.follower $(BUILD) --jobs $(JOBS)
+
+# the zero-error charge budget term by term, from the last signoff run, overlap study and driver
 budget:
 	$(PYTHON) -m designs.pfd_cp.budget $(BUILD)
 
 # the committed records, from a build whose checks passed; the budget needs a signoff run first
-records: opcheck overlap budget
+records: opcheck overlap follower budget
 	cp $(BUILD)/pfd_cp/sizing.md doc/pfd_cp-sizing.md
 	cp $(BUILD)/pfd_cp/operating-point.md doc/pfd_cp-operating-point.md
 	cp $(BUILD)/pfd_cp/overlap.md doc/pfd_cp-overlap.md
+	cp $(BUILD)/pfd_cp/follower.md doc/pfd_cp-follower.md
 	cp $(BUILD)/pfd_cp/budget.md doc/pfd_cp-budget.md
 
 # the reset-overlap study: least pulse through the drivers, skew, gain against reset delay

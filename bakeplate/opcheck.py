@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # ss at -40 C and 1.1 V, printed and never gating
 CROSSING = ("ss", -40.0, 1.1)
 
+# the amplifier table's row for the union of the tails, never a device path
+STAGE = "any tail"
+
 PARAMETERS = ("vds", "vdsat", "id", "gm", "gmbs")
 
 # How far a node may lie beyond VSS or the supply. gmin stepping has settled on states with
@@ -33,6 +36,7 @@ TROUBLE = re.compile(r"\berror\b|singular matrix|source stepping failed|transien
 MISSING_VECTOR = re.compile(r"no such vector\s+(\S+)", re.IGNORECASE)
 NAME = re.compile(r"^[\w$]+(\.[\w$]+)*$")
 NODE = re.compile(r"^[\w!#$%&+-]+$")
+NESTED_NODE = re.compile(r"^[\w!#$%&+-]+(\.[\w!#$%&+-]+)*$")
 OPTION = re.compile(r"^[A-Za-z]\w*(=[\w.+-]+)?$")
 
 
@@ -95,6 +99,17 @@ class Amplifier:
         return (self.relied[0] - self.guard, self.relied[1] + self.guard)
 
 
+@dataclass(frozen=True)
+class Tracker:
+    name: str
+    node: str
+    relied: tuple
+    limit: float
+
+    def covers(self, value):
+        return self.relied[0] - 1e-9 <= value <= self.relied[1] + 1e-9
+
+
 @dataclass
 class Assumptions:
     source: str
@@ -106,6 +121,7 @@ class Assumptions:
     devices: list
     branches: list
     amplifiers: list
+    trackers: list = field(default_factory=list)
 
     @property
     def keys(self):
@@ -182,6 +198,38 @@ def node_name(value, where):
     return value
 
 
+def read_relied(item, place):
+    relied = need(item, "relied", "list", place)
+    if len(relied) != 2:
+        raise CheckError(f"{place}: relied must give two voltages")
+    low = need({"relied[0]": relied[0]}, "relied[0]", "number", place)
+    high = need({"relied[1]": relied[1]}, "relied[1]", "number", place)
+    return low, high
+
+
+def read_tracker(item, place, assumptions):
+    sweep = assumptions.sweep
+    node = need(item, "node", "text", place).lower()
+    if not NESTED_NODE.match(node):
+        raise CheckError(f"{place}: {node!r} is not a node name")
+    if node in driven(assumptions):
+        raise CheckError(f"{place}: the check drives {node} itself")
+    tracker = Tracker(need(item, "name", "text", place), node, read_relied(item, place),
+                      need(item, "limit", "number", place))
+    low, high = tracker.relied
+    if high < low:
+        raise CheckError(f"{place}: relied-on range {low:g} to {high:g} V is empty")
+    if low < sweep.start - 1e-9 or high > sweep.stop + 1e-9:
+        raise CheckError(f"{place}: relied-on range {low:g} to {high:g} V lies outside the "
+                         f"sweep {sweep.start:g} to {sweep.stop:g} V")
+    if not any(tracker.covers(value) for value in sweep.values):
+        raise CheckError(f"{place}: relied-on range {low:g} to {high:g} V holds no "
+                         f"{sweep.node} step")
+    if tracker.limit <= 0:
+        raise CheckError(f"{place}: limit {tracker.limit:g} V is not positive")
+    return tracker
+
+
 def entries(data, key, where, empty=False):
     items = need(data, key, "list", where)
     if not items and not empty:
@@ -253,11 +301,7 @@ def load_assumptions(path, root=ROOT):
     for item, place in entries(data, "amplifiers", where, empty=True):
         tails = tuple(read_key(tail, tail_place) for tail, tail_place
                       in entries(item, "tails", place))
-        relied = need(item, "relied", "list", place)
-        if len(relied) != 2:
-            raise CheckError(f"{place}: relied must give two voltages")
-        low = need({"relied[0]": relied[0]}, "relied[0]", "number", place)
-        high = need({"relied[1]": relied[1]}, "relied[1]", "number", place)
+        low, high = read_relied(item, place)
         guard = need(item, "guard", "number", place)
         if high < low or guard < 0:
             raise CheckError(f"{place}: relied-on range {low:g} to {high:g} V with guard "
@@ -272,8 +316,16 @@ def load_assumptions(path, root=ROOT):
                              f"{amplifier.sweep.stop:g} V does not cover {bottom:g} to {top:g} V")
         amplifiers.append(amplifier)
 
-    return Assumptions(where, netlist, harness, supply, sweep, states, devices, branches,
-                       amplifiers)
+    assumptions = Assumptions(where, netlist, harness, supply, sweep, states, devices, branches,
+                              amplifiers)
+    # trackers, none when the list is absent
+    if "trackers" in data:
+        for item, place in entries(data, "trackers", where, empty=True):
+            assumptions.trackers.append(read_tracker(item, place, assumptions))
+        names = [tracker.name for tracker in assumptions.trackers]
+        if len(set(names)) != len(names):
+            raise CheckError(f"{where}: trackers repeat a name")
+    return assumptions
 
 
 def load_options(path):
@@ -393,6 +445,8 @@ def deck(assumptions, point, state, library, options):
     for index, key in enumerate(assumptions.keys):
         names = " ".join(vector(key, parameter) for parameter in PARAMETERS)
         lines.append(f"wrdata sweep_{index}.txt {names}")
+    for index, tracker in enumerate(assumptions.trackers):
+        lines.append(f"wrdata tracker_{index}.txt {' '.join(tracked(assumptions, tracker))}")
     lines.append("wrdata nodes.txt allv")
     for number, amplifier in enumerate(assumptions.amplifiers):
         own = amplifier.sweep
@@ -402,6 +456,11 @@ def deck(assumptions, point, state, library, options):
             lines.append(f"wrdata amplifier{number}_{index}.txt {names}")
         lines.append(f"wrdata amplifier{number}_nodes.txt allv")
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def tracked(assumptions, tracker):
+    """The vectors of the sweep node and of the tracker's node, as wrdata heads them."""
+    return [f"v({assumptions.sweep.node.lower()})", f"v({tracker.node})"]
 
 
 def read_table(path, names, sweep):
@@ -469,6 +528,8 @@ class Run:
     amplifiers: list = field(default_factory=list)
     # (steps, {node: voltages}) of the sweep, then of each amplifier's sweep
     nodes: list = field(default_factory=list)
+    # {tracked node: (sweep node voltages, tracked node voltages)}
+    tracked: dict = field(default_factory=dict)
 
 
 def device_values(columns, key):
@@ -478,8 +539,9 @@ def device_values(columns, key):
 def explain(output, point, state, folder):
     missing = MISSING_VECTOR.search(output)
     if missing:
-        raise CheckError(f"{point}, state {state}: ngspice has no vector {missing.group(1)} "
-                         "(no such device path or model)")
+        name = missing.group(1)
+        kind = "device path or model" if name.startswith("@") else "node"
+        raise CheckError(f"{point}, state {state}: ngspice has no vector {name} (no such {kind})")
     # the title line echoes the assumptions file's name, which may hold any word
     trouble = [line for line in re.split(r"[\r\n]+", output)
                if TROUBLE.search(line) and not line.startswith("Circuit:")]
@@ -499,6 +561,10 @@ def read_run(assumptions, point, state, folder):
     run = Run(point, state, steps, values)
     skipped = driven(assumptions)
     run.nodes.append(read_nodes(folder / "nodes.txt", assumptions.sweep, skipped))
+    for index, tracker in enumerate(assumptions.trackers):
+        names = tracked(assumptions, tracker)
+        _, columns = read_table(folder / f"tracker_{index}.txt", names, assumptions.sweep)
+        run.tracked[tracker.node] = (columns[names[0]], columns[names[1]])
     for number, amplifier in enumerate(assumptions.amplifiers):
         tails = {}
         for index, key in enumerate(amplifier.tails):
@@ -608,39 +674,107 @@ class Edge:
         return f"{'on' if self.turns_on else 'off'} {self.below:.3f}-{self.above:.3f} V"
 
 
+def edges_of(inputs, flags):
+    """Where the flags change, each edge between the step before and the step after."""
+    return [Edge(inputs[index - 1], inputs[index], flags[index])
+            for index in range(1, len(inputs)) if flags[index] != flags[index - 1]]
+
+
 def band_edges(inputs, figures, margin):
     """Where the tail's saturation changes, each between the step before and the step after."""
     saturated = [headroom(figures, index) >= margin for index in range(len(inputs))]
-    edges = [Edge(inputs[index - 1], inputs[index], saturated[index])
-             for index in range(1, len(inputs)) if saturated[index] != saturated[index - 1]]
-    return edges, saturated
+    return edges_of(inputs, saturated), saturated
+
+
+def described(edges, flags, throughout, never):
+    if edges:
+        return ", ".join(str(edge) for edge in edges)
+    if not flags:
+        return "no steps"
+    return throughout if flags[0] else never
+
+
+def complete(figures, inputs):
+    return isinstance(figures, dict) and all(
+        len(figures.get(parameter, ())) == len(inputs) for parameter in ("vds", "vdsat"))
 
 
 def amplifier_rows(amplifier, run, number):
-    """A row for each tail, whether one tail is saturated over the whole window, and the faults."""
-    inputs, tails = run.amplifiers[number]
+    """A row for each tail, shown only, and one for the stage, which gates, with the faults.
+
+    A step is served when at least one tail is saturated. A complementary stage hands over
+    from one pair to the other inside its range, so only the edges of the served steps gate.
+    """
+    inputs, tails = run.amplifiers[number] if number < len(run.amplifiers) else ([], {})
     bottom, top = amplifier.window
-    rows, faults, held = [], [], False
+    at = f"at {run.point}, state {run.state}"
+    rows, faults = [], []
+    served = [False] * len(inputs)
     for key in amplifier.tails:
-        edges, saturated = band_edges(inputs, tails[key], amplifier.margin)
-        inside = [edge for edge in edges
-                  if edge.above >= bottom - 1e-9 and edge.below <= top + 1e-9]
-        window = [flag for value, flag in zip(inputs, saturated)
-                  if bottom - 1e-9 <= value <= top + 1e-9]
-        if window and all(window):
-            held = True
-        if edges:
-            text = ", ".join(str(edge) for edge in edges)
-        else:
-            text = "none, saturated throughout" if saturated[0] else "none, never saturated"
-        rows.append((key[0], text, not inside))
-        for edge in inside:
-            faults.append(f"{amplifier.name}: tail {key[0]} edge {edge} inside "
-                          f"{bottom:.3f}-{top:.3f} V at {run.point}, state {run.state}")
-    if not held and not faults:
-        faults.append(f"{amplifier.name}: no tail saturated over {bottom:.3f}-{top:.3f} V "
-                      f"at {run.point}, state {run.state}")
-    return rows, held, faults
+        figures = tails.get(key)
+        if not complete(figures, inputs):
+            rows.append((key[0], "no figures", False))
+            faults.append(f"{amplifier.name}: tail {key[0]} has no figures over the sweep {at}")
+            continue
+        edges, saturated = band_edges(inputs, figures, amplifier.margin)
+        served = [before or now for before, now in zip(served, saturated)]
+        rows.append((key[0], described(edges, saturated, "none, saturated throughout",
+                                       "none, never saturated"), None))
+
+    # stage
+    edges = edges_of(inputs, served)
+    window = [(value, flag) for value, flag in zip(inputs, served)
+              if bottom - 1e-9 <= value <= top + 1e-9]
+    unserved = [value for value, flag in window if not flag]
+    # An edge lies anywhere between its two steps, so an unserved step next to the window
+    # still puts the edge inside it.
+    reaching = [edge for edge in edges
+                if edge.above >= bottom - 1e-9 and edge.below <= top + 1e-9]
+    if not window:
+        faults.append(f"{amplifier.name}: no input step inside {bottom:.3f}-{top:.3f} V {at}")
+    elif unserved:
+        faults.append(f"{amplifier.name}: no tail saturated from {unserved[0]:.3f} to "
+                      f"{unserved[-1]:.3f} V, inside {bottom:.3f}-{top:.3f} V, {at}")
+    elif reaching:
+        outside = ", ".join(f"{edge.below if edge.turns_on else edge.above:.3f}"
+                            for edge in reaching)
+        faults.append(f"{amplifier.name}: no tail saturated at {outside} V, next to "
+                      f"{bottom:.3f}-{top:.3f} V, so the stage's edge "
+                      f"{', '.join(str(edge) for edge in reaching)} reaches inside it, {at}")
+    rows.append((STAGE, described(edges, served, "none, a tail saturated throughout",
+                                  "none, no tail ever saturated"), not faults))
+    return rows, faults
+
+
+def largest_error(errors):
+    """The (step, error) of the largest magnitude, the first of equals, or None."""
+    worst = None
+    for step, error in errors:
+        if worst is None or abs(error) > abs(worst[1]):
+            worst = (step, error)
+    return worst
+
+
+def tracker_row(tracker, run, node):
+    """The worst error inside the relied-on range, which gates, and outside it, shown."""
+    at = f"at {run.point}, state {run.state}"
+    sweep, voltages = run.tracked.get(tracker.node, ([], []))
+    if not run.steps or not len(sweep) == len(voltages) == len(run.steps):
+        return (["no voltages", "", "", ""], False,
+                f"{tracker.name}: no voltages of {tracker.node} over the {node} sweep {at}")
+    inside, outside = [], []
+    for step, driven_voltage, voltage in zip(run.steps, sweep, voltages):
+        (inside if tracker.covers(step) else outside).append((step, voltage - driven_voltage))
+    low, high = tracker.relied
+    worst = largest_error(inside)
+    if worst is None:
+        return (["no steps", "", *stepped(largest_error(outside))], False,
+                f"{tracker.name}: no {node} step inside {low:.3f}-{high:.3f} V {at}")
+    fault = None
+    if abs(worst[1]) > tracker.limit:
+        fault = (f"{tracker.name} ({tracker.node}): error {signed_mv(worst[1])} beyond its "
+                 f"limit {mv(tracker.limit)} {at}, {node} {worst[0]:.3f} V")
+    return [*stepped(worst), *stepped(largest_error(outside))], fault is None, fault
 
 
 @dataclass
@@ -725,6 +859,17 @@ def mv(value):
     return f"{value * 1e3:.1f} mV"
 
 
+def signed_mv(value):
+    return f"{value * 1e3:+.1f} mV"
+
+
+def stepped(worst):
+    if worst is None:
+        return ["none", ""]
+    step, error = worst
+    return [signed_mv(error), f"{step:.3f} V"]
+
+
 def ua(value):
     return f"{value * 1e6:.2f} uA"
 
@@ -779,17 +924,35 @@ def amplifier_table(title, assumptions, runs, verdicts):
     for number, amplifier in enumerate(assumptions.amplifiers):
         bottom, top = amplifier.window
         for run in runs:
-            tail_rows, held, found = amplifier_rows(amplifier, run, number)
+            found_rows, found = amplifier_rows(amplifier, run, number)
             faults += found
-            for path, text, clear in tail_rows:
+            for path, text, clear in found_rows:
+                result = TAIL_RESULT if clear is None else verdicts[clear]
                 rows.append([amplifier.name, str(run.point), run.state, path, text,
-                             f"{bottom:.3f}-{top:.3f} V", verdicts[clear and held]])
+                             f"{bottom:.3f}-{top:.3f} V", result])
     headers = ["Amplifier", "Point", "State", "Tail", "Edges", "Keep-out", "Result"]
+    return Table(title, headers, rows), faults
+
+
+def tracker_table(title, assumptions, runs, verdicts):
+    rows, faults = [], []
+    node = assumptions.sweep.node
+    for tracker in assumptions.trackers:
+        low, high = tracker.relied
+        for run in runs:
+            cells, holds, fault = tracker_row(tracker, run, node)
+            if fault:
+                faults.append(fault)
+            rows.append([tracker.name, tracker.node, str(run.point), run.state,
+                         f"{low:.3f}-{high:.3f} V", mv(tracker.limit), *cells, verdicts[holds]])
+    headers = ["Tracker", "Node", "Point", "State", "Relied", "Limit", "Worst inside",
+               "Inside at", "Worst outside", "Outside at", "Result"]
     return Table(title, headers, rows), faults
 
 
 GATING = {True: "pass", False: "FAIL"}
 SHOWN = {True: "holds", False: "misses"}
+TAIL_RESULT = "shown"
 
 
 def ordered(runs, points, states):
@@ -850,12 +1013,22 @@ def evaluate(assumptions, points, runs, errors, crossing=None):
                                 f"{others}")
         if assumptions.amplifiers:
             table, faults = amplifier_table(
-                "Amplifier band edges: tail saturation over each input sweep, against the "
-                "relied-on range and its guard", assumptions, gating, GATING)
+                "Amplifier band edges: each tail's saturation over its input sweep, shown, and "
+                "the stage's, where any tail is saturated, against the relied-on range and its "
+                "guard", assumptions, gating, GATING)
             blocks.append(table)
             failures += faults
         else:
             blocks.append("No amplifier is listed.")
+        if assumptions.trackers:
+            table, faults = tracker_table(
+                f"Trackers: V(node) - V({node}) at each {node} step, the worst inside the "
+                "relied-on range against the limit and the worst outside it, shown",
+                assumptions, gating, GATING)
+            blocks.append(table)
+            failures += faults
+        else:
+            blocks.append("No tracker is listed.")
         margin, device, worst, _ = min(slack, key=lambda item: item[0])
         blocks.append(f"Least slack: {device.name} ({device.path}), {mv(margin)} over its margin "
                       f"at {worst.point}, state {worst.state}, {node} {worst.step:.3f} V.")
@@ -878,6 +1051,9 @@ def evaluate(assumptions, points, runs, errors, crossing=None):
             if assumptions.amplifiers:
                 blocks.append(amplifier_table(f"Amplifier band edges at {crossing}, not gating",
                                               assumptions, shown_runs, SHOWN)[0])
+            if assumptions.trackers:
+                blocks.append(tracker_table(f"Trackers at {crossing}, not gating", assumptions,
+                                            shown_runs, SHOWN)[0])
 
     passed = not failures
     return Report(passed, blocks, failures, "OPCHECK PASS" if passed else "OPCHECK FAIL")

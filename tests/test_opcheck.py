@@ -143,6 +143,22 @@ def test_stand_in_passes_with_the_crossing_printed(stand_in):
     assert any(line.endswith("misses") and "sink cascode" in line for line in lines[crossing:])
     assert any("on 0.630-0.635 V" in line for line in lines[crossing:])
 
+    # the complementary stage hands over at tt and leaves a dead band at the crossing
+    stage = [line for line in lines if line.startswith("complementary ")]
+    assert len(stage) == 12
+    assert [line.split()[-1] for line in stage[:6]] == ["shown", "shown", "pass"] * 2
+    dead = [line for line in stage[6:] if " any tail " in line]
+    assert len(dead) == 2
+    assert all(re.search(r" any tail +off [\d.-]+ V, on [\d.-]+ V .* misses$", line)
+               for line in dead), "\n".join(dead)
+
+    # the follower tracks at tt and falls short of the top of its range at the crossing
+    tracker_row = re.compile(r"(follower +follow|offset +xoffset.out) ")
+    trackers = [line for line in lines if tracker_row.match(line)]
+    assert len(trackers) == 8
+    assert [line.split()[-1] for line in trackers] == ["pass"] * 4 + ["misses"] * 2 + ["holds"] * 2
+    assert all(" +3.0 mV " in line for line in trackers if line.startswith("offset"))
+
 
 def test_markdown_table(stand_in):
     text = (stand_in.folder / "table.md").read_text().splitlines()
@@ -151,7 +167,9 @@ def test_markdown_table(stand_in):
     cascode = next(line for line in text if line.startswith("| sink cascode | xsink.xc |"))
     assert cascode.count(" | ") == 11
     assert "| follower | ss -40 C 1.1 V | out | xfollow.xt | on 0.630-0.635 V |" in "\n".join(text)
-    assert any(line.startswith("| VSS | xfollow.tail |") for line in text)
+    assert any(line.startswith("| VSS | xinput.ntail |") for line in text)
+    assert "| offset | xoffset.out | tt 27 C 1.2 V | out | 0.500-0.850 V | 5.0 mV | +3.0 mV |" \
+        in "\n".join(text)
     assert text[-1] == "OPCHECK PASS"
 
 
@@ -209,7 +227,8 @@ def test_band_edge_against_relied_range_and_guard(stand_in):
     assert outside.passed, outside.failures
     inside = judge(stand_in, amplifiers=[replace(follower, relied=(edge + GUARD - 0.002, 0.85))])
     assert not inside.passed
-    assert all("follower: tail xfollow.xt edge on" in failure for failure in inside.failures)
+    assert all(failure.startswith(f"follower: no tail saturated at {edge - 0.005:.3f} V, next to")
+               for failure in inside.failures)
     assert len(inside.failures) == len(stand_in.assumptions.states)
 
     # a tail that is never saturated has no edge and still fails
@@ -218,6 +237,346 @@ def test_band_edge_against_relied_range_and_guard(stand_in):
     assert "no tail saturated" in starved.failures[0]
 
     assert judge(stand_in, amplifiers=[]).passed
+
+
+def dead_band(stand_in, margin, tails):
+    """The inputs at which none of the tails is saturated, read apart from the check."""
+    unserved = set()
+    for folder in run_folders(stand_in):
+        columns = [raw(folder, "amplifier1_", path) for path, _ in tails]
+        for index, value in enumerate(columns[0]["sweep"]):
+            if all(abs(column["vds"][index]) - abs(column["vdsat"][index]) < margin
+                   for column in columns):
+                unserved.add(round(value, 6))
+    return sorted(unserved)
+
+
+def judge_stage(stand_in, runs=None, **changes):
+    follower, stage = stand_in.assumptions.amplifiers
+    return judge(stand_in, runs, amplifiers=[follower, replace(stage, **changes)])
+
+
+def orders(stand_in):
+    tails = stand_in.assumptions.amplifiers[1].tails
+    return [tails, tuple(reversed(tails))]
+
+
+def test_complementary_stage_overlaps(stand_in):
+    nfet, pfet = stand_in.assumptions.amplifiers[1].tails
+    assert dead_band(stand_in, 0.0, [nfet, pfet]) == []
+    # each tail alone leaves saturation inside the window
+    assert 0.5 < dead_band(stand_in, 0.0, [nfet])[-1] < 0.7
+    assert 0.5 < dead_band(stand_in, 0.0, [pfet])[0] < 0.7
+
+    for tails in orders(stand_in):
+        report = judge_stage(stand_in, tails=tails)
+        assert report.passed, report.failures
+        rows = [line for line in table(report, "Amplifier band edges").rows
+                if line[0] == "complementary"]
+        assert [line[3:] for line in rows if line[3] == "any tail"] == [
+            ["any tail", "none, a tail saturated throughout", "0.300-0.900 V", "pass"]] * 2
+        assert {line[6] for line in rows if line[3] != "any tail"} == {"shown"}
+
+
+def test_complementary_dead_band_fails_naming_its_span(stand_in):
+    band = dead_band(stand_in, 0.05, stand_in.assumptions.amplifiers[1].tails)
+    assert 0.3 < band[0] < band[-1] < 0.9
+    assert len(band) == round((band[-1] - band[0]) / 0.005) + 1
+    for tails in orders(stand_in):
+        report = judge_stage(stand_in, tails=tails, margin=0.05)
+        assert report.failures == [
+            f"complementary: no tail saturated from {band[0]:.3f} to {band[-1]:.3f} V, inside "
+            f"0.300-0.900 V, at tt 27 C 1.2 V, state {state}" for state in ("out", "dummy")]
+
+
+@pytest.mark.parametrize("steps, passes", [(2, True), (1, False), (0, False)])
+def test_complementary_dead_band_against_guard(stand_in, steps, passes):
+    """The band's edge one step clear of the window, touching it, and one step inside."""
+    band = dead_band(stand_in, 0.05, stand_in.assumptions.amplifiers[1].tails)
+    step = 0.005
+    for tails in orders(stand_in):
+        above = judge_stage(stand_in, tails=tails, margin=0.05,
+                            relied=(band[-1] + steps * step + GUARD, 0.85))
+        below = judge_stage(stand_in, tails=tails, margin=0.05,
+                            relied=(0.35, band[0] - steps * step - GUARD))
+        for report, edge in ((above, band[-1]), (below, band[0])):
+            assert report.passed is passes, report.failures
+            if steps == 1:
+                assert all(f"no tail saturated at {edge:.3f} V, next to" in failure
+                           for failure in report.failures)
+            if steps == 0:
+                assert all(f"no tail saturated from {edge:.3f} to {edge:.3f} V" in failure
+                           for failure in report.failures)
+
+
+def test_one_tail_of_the_complementary_stage_alone(stand_in):
+    nfet, pfet = stand_in.assumptions.amplifiers[1].tails
+    below = dead_band(stand_in, 0.0, [nfet])
+    above = dead_band(stand_in, 0.0, [pfet])
+    assert below[0] == 0.3 and above[-1] == 0.9
+
+    for tail, relied, span in ((nfet, (0.35, 0.85), (0.3, below[-1])),
+                               (pfet, (0.35, 0.85), (above[0], 0.9)),
+                               (nfet, (below[-1] + 0.01 + GUARD, 0.85), None),
+                               (pfet, (0.35, above[0] - 0.01 - GUARD), None)):
+        report = judge_stage(stand_in, tails=(tail,), relied=relied)
+        if span:
+            assert len(report.failures) == 2
+            assert all(failure.startswith(f"complementary: no tail saturated from {span[0]:.3f} "
+                                          f"to {span[1]:.3f} V") for failure in report.failures)
+        else:
+            assert report.passed, report.failures
+        # the stage's edges are the tail's own
+        rows = [line for line in table(report, "Amplifier band edges").rows
+                if line[0] == "complementary"]
+        assert rows[0][3:5] == [tail[0], rows[1][4]] and rows[1][3] == "any tail"
+
+
+def without(stand_in, change):
+    """The stand-in's runs with the complementary stage's figures changed by change(tails)."""
+    runs = {}
+    for key, run in stand_in.runs.items():
+        inputs, tails = run.amplifiers[1]
+        runs[key] = replace(run, amplifiers=[run.amplifiers[0], (inputs, change(dict(tails)))])
+    return runs
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda tails: {key: value for key, value in tails.items() if key[0] != "xinput.xpt"},
+     "complementary: tail xinput.xpt has no figures over the sweep at tt 27 C 1.2 V"),
+    (lambda tails: {**tails, ("xinput.xnt", "sky130_fd_pr__nfet_01v8_lvt"): {}},
+     "complementary: tail xinput.xnt has no figures"),
+    (lambda tails: {key: {name: values[:-1] for name, values in figures.items()}
+                    if key[0] == "xinput.xpt" else figures for key, figures in tails.items()},
+     "complementary: tail xinput.xpt has no figures"),
+])
+def test_complementary_tail_without_figures_fails(stand_in, change, reason):
+    for tails in orders(stand_in):
+        report = judge_stage(stand_in, without(stand_in, change), tails=tails)
+        assert not report.passed
+        assert any(failure.startswith(reason) for failure in report.failures), report.failures
+        stage = [line for line in table(report, "Amplifier band edges").rows
+                 if line[0] == "complementary" and line[3] == "any tail"]
+        assert {line[-1] for line in stage} == {"FAIL"}
+
+
+def test_window_without_an_input_step_fails(stand_in):
+    report = judge_stage(stand_in, relied=(0.6012, 0.6012), guard=0.0)
+    assert report.failures == [f"complementary: no input step inside 0.601-0.601 V at "
+                               f"tt 27 C 1.2 V, state {state}" for state in ("out", "dummy")]
+
+
+@pytest.mark.parametrize("name, plant, reason", [
+    ("amplifier1_1.txt", None, "amplifier1_1.txt: ngspice wrote no data"),
+    ("amplifier1_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)]
+     + lines[4:], "amplifier1_1.txt:4: unreadable value"),
+    ("amplifier1_0.txt", lambda lines: lines[:-2] + lines[-1:], "120 sweep steps, expected 121"),
+])
+def test_unreadable_tail_fails(stand_in, tmp_path, name, plant, reason):
+    folder = tmp_path / "run"
+    shutil.copytree(run_folders(stand_in)[0], folder)
+    data = folder / name
+    if plant:
+        data.write_text("\n".join(plant(data.read_text().split("\n"))))
+    else:
+        data.unlink()
+    with pytest.raises(CheckError, match=re.escape(reason)):
+        read_run(stand_in.assumptions, TT, "out", folder)
+
+
+def tracker(stand_in, name):
+    return next(item for item in stand_in.assumptions.trackers if item.name == name)
+
+
+def tracked_errors(stand_in, node):
+    """(step, V(node) - V(CPOUT)) of each tt state, read apart from the check."""
+    errors = {}
+    for folder, state in zip(run_folders(stand_in), stand_in.assumptions.states):
+        for data in folder.glob("tracker_*.txt"):
+            lines = data.read_text().split("\n")
+            if lines[0].split()[1:] == ["v(cpout)", f"v({node})"]:
+                rows = [[float(text) for text in line.split()] for line in lines[1:]
+                        if line.strip()]
+                errors[state] = [(row[0], row[2] - row[1]) for row in rows]
+    assert len(errors) == 2
+    return errors
+
+
+# steps 0.35 to 0.85 V by 0.05 V, the range from the third to the ninth
+PLANTED = opcheck.Tracker("planted", "planted", (0.45, 0.75), 0.005)
+
+
+def planted_errors(stand_in, errors):
+    """The stand-in's runs with node planted at CPOUT plus errors[state][step index]."""
+    runs = {}
+    for key, run in stand_in.runs.items():
+        offsets = errors.get(run.state, {})
+        voltages = [step + offsets.get(index, 0.0) for index, step in enumerate(run.steps)]
+        runs[key] = replace(run, tracked={"planted": (list(run.steps), voltages)})
+    return runs
+
+
+def tracker_cells(report, name="planted"):
+    """Worst inside and outside, their steps and the result of each tt state."""
+    return {line[3]: line[6:] for line in table(report, "Trackers").rows if line[0] == name}
+
+
+def test_tracker_just_inside_and_past_its_limit(stand_in):
+    follower = tracker(stand_in, "follower")
+    worst = {state: max(((step, error) for step, error in pairs if 0.65 - 1e-9 <= step <= 0.85),
+                        key=lambda pair: abs(pair[1]))
+             for state, pairs in tracked_errors(stand_in, "follow").items()}
+    largest = max(abs(error) for _, error in worst.values())
+    assert 0.005 < largest < 0.02
+
+    inside = judge(stand_in, trackers=[replace(follower, limit=largest + 1e-4)])
+    assert inside.passed, inside.failures
+    assert {cells[0] for cells in tracker_cells(inside, "follower").values()} == {
+        f"{error * 1e3:+.1f} mV" for _, error in worst.values()}
+
+    limit = largest - 1e-4
+    past = judge(stand_in, trackers=[replace(follower, limit=limit)])
+    expected = [f"follower (follow): error {error * 1e3:+.1f} mV beyond its limit "
+                f"{limit * 1e3:.1f} mV at tt 27 C 1.2 V, state {state}, CPOUT {step:.3f} V"
+                for state, (step, error) in worst.items() if abs(error) > limit]
+    assert expected and past.failures == expected
+    assert {cells[-1] for cells in tracker_cells(past, "follower").values()} == {"FAIL"}
+
+
+@pytest.mark.parametrize("first, second, worst, step", [
+    (0.004, -0.006, "-6.0 mV", "0.600 V"), (-0.006, 0.004, "-6.0 mV", "0.500 V"),
+    (-0.004, 0.006, "+6.0 mV", "0.600 V"), (0.006, -0.004, "+6.0 mV", "0.500 V"),
+])
+def test_worst_tracking_error_in_both_orders(stand_in, first, second, worst, step):
+    runs = planted_errors(stand_in, {"out": {3: first, 5: second}})
+    report = judge(stand_in, runs, trackers=[PLANTED])
+    assert report.failures == [f"planted (planted): error {worst} beyond its limit 5.0 mV at "
+                               f"tt 27 C 1.2 V, state out, CPOUT {step}"]
+    assert tracker_cells(report) == {"out": [worst, step, "+0.0 mV", "0.350 V", "FAIL"],
+                                     "dummy": ["+0.0 mV", "0.450 V", "+0.0 mV", "0.350 V", "pass"]}
+
+
+@pytest.mark.parametrize("index, passes", [(1, True), (2, False), (8, False), (9, True)])
+def test_tracking_error_outside_the_relied_range_never_gates(stand_in, index, passes):
+    errors = {"out": {0: 0.05, 10: -0.08, index: 0.02}, "dummy": {1: -0.3}}
+    report = judge(stand_in, planted_errors(stand_in, errors), trackers=[PLANTED])
+    assert report.passed is passes, report.failures
+    cells = tracker_cells(report)
+    assert cells["out"][2:4] == ["-80.0 mV", "0.850 V"]
+    assert cells["dummy"] == ["+0.0 mV", "0.450 V", "-300.0 mV", "0.400 V", "pass"]
+
+    # the same errors inside a range over the whole sweep
+    whole = judge(stand_in, planted_errors(stand_in, errors),
+                  trackers=[replace(PLANTED, relied=(0.35, 0.85))])
+    assert tracker_cells(whole)["dummy"] == ["-300.0 mV", "0.400 V", "none", "", "FAIL"]
+    assert len(whole.failures) == 2
+
+
+def test_offset_follower_reads_its_offset(stand_in):
+    """The ideal stand-in follower sits 3 mV above CPOUT, so its error is +3 mV at every step."""
+    offset = tracker(stand_in, "offset")
+    for pairs in tracked_errors(stand_in, "xoffset.out").values():
+        assert all(abs(error - 0.003) < 1e-6 for _, error in pairs)
+
+    for limit, passes in ((0.003001, True), (0.002999, False)):
+        report = judge(stand_in, trackers=[replace(offset, limit=limit)])
+        assert report.passed is passes, report.failures
+        assert {tuple(cells[0:3:2]) for cells in tracker_cells(report, "offset").values()} == {
+            ("+3.0 mV", "+3.0 mV")}
+    assert len(report.failures) == 2
+    assert all(re.fullmatch(r"offset \(xoffset\.out\): error \+3\.0 mV beyond its limit 3\.0 mV "
+                            r"at tt 27 C 1\.2 V, state (out|dummy), CPOUT 0\.[5-8][05]0 V", failure)
+               for failure in report.failures), report.failures
+
+
+def test_crossing_trackers_print_but_never_gate(stand_in):
+    follower = tracker(stand_in, "follower")
+    missing = {key: replace(run, tracked={}) if key[0] == "crossing" else run
+               for key, run in stand_in.runs.items()}
+    for runs, shown in ((stand_in.runs, "-89.2 mV"), (missing, "no voltages")):
+        report = evaluate(replace(stand_in.assumptions, trackers=[follower]), [TT], runs, {},
+                          CROSSING)
+        assert report.passed, report.failures
+        rows = table(report, "Trackers at ss -40 C 1.1 V, not gating").rows
+        assert [line[6] for line in rows] == [shown] * 2
+        assert [line[-1] for line in rows] == ["misses"] * 2
+
+
+def test_tracker_without_voltages_or_steps_fails(stand_in):
+    runs = {key: replace(run, tracked={}) if run.state == "dummy" else run
+            for key, run in stand_in.runs.items()}
+    report = judge(stand_in, runs, trackers=[tracker(stand_in, "follower")])
+    assert report.failures == [
+        "follower: no voltages of follow over the CPOUT sweep at tt 27 C 1.2 V, state dummy"]
+    assert tracker_cells(report, "follower")["dummy"] == ["no voltages", "", "", "", "FAIL"]
+
+    between = judge(stand_in, planted_errors(stand_in, {}),
+                    trackers=[replace(PLANTED, relied=(0.61, 0.64))])
+    assert between.failures == [f"planted: no CPOUT step inside 0.610-0.640 V at tt 27 C 1.2 V, "
+                                f"state {state}" for state in ("out", "dummy")]
+
+
+@pytest.mark.parametrize("name, plant, reason", [
+    ("tracker_0.txt", None, "tracker_0.txt: ngspice wrote no data"),
+    ("tracker_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)] + lines[4:],
+     "tracker_1.txt:4: unreadable value"),
+    ("tracker_0.txt", lambda lines: [" ".join(line.split()[:2]) for line in lines],
+     "tracker_0.txt: the header does not name v(cpout), v(follow)"),
+    ("tracker_1.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
+])
+def test_unreadable_tracker_fails(stand_in, tmp_path, name, plant, reason):
+    folder = tmp_path / "run"
+    shutil.copytree(run_folders(stand_in)[0], folder)
+    data = folder / name
+    if plant:
+        data.write_text("\n".join(plant(data.read_text().split("\n"))))
+    else:
+        data.unlink()
+    with pytest.raises(CheckError, match=re.escape(reason)):
+        read_run(stand_in.assumptions, TT, "out", folder)
+
+
+def test_tracker_on_a_missing_node_fails(tmp_path, capsys):
+    data = one_state()
+    data["trackers"][0]["node"] = "xfollow.none"
+    failed(*check_cli(tmp_path, capsys, write(tmp_path, data)),
+           "ngspice has no vector xfollow.none (no such node)")
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"node": "v(follow)"}, "'v(follow)' is not a node name"),
+    ({"node": "follow out"}, "'follow out' is not a node name"),
+    ({"node": "xoffset..out"}, "'xoffset..out' is not a node name"),
+    ({"node": 7}, "node is not a name"),
+    ({"node": "CPOUT"}, "the check drives cpout itself"),
+    ({"node": "en"}, "the check drives en itself"),
+    ({"relied": [0.8, 0.7]}, "relied-on range 0.8 to 0.7 V is empty"),
+    ({"relied": [0.61, 0.64]}, "relied-on range 0.61 to 0.64 V holds no CPOUT step"),
+    ({"relied": [0.3, 0.6]}, "0.3 to 0.6 V lies outside the sweep 0.35 to 0.85 V"),
+    ({"relied": [0.6, 0.9]}, "0.6 to 0.9 V lies outside the sweep"),
+    ({"relied": [0.65]}, "relied must give two voltages"),
+    ({"relied": [0.65, "0.85"]}, "relied[1] is not a number"),
+    ({"limit": 0}, "limit 0 V is not positive"),
+    ({"limit": -0.01}, "limit -0.01 V is not positive"),
+    ({"limit": "20m"}, "limit is not a number"),
+    ({"limit": True}, "limit is not a number"),
+    ({"limit": float("nan")}, "limit is not finite"),
+    ({"name": "offset"}, "trackers repeat a name"),
+])
+def test_bad_tracker_fails_to_load(tmp_path, changes, reason):
+    data = one_state()
+    data["trackers"][0].update(changes)
+    with pytest.raises(CheckError, match=re.escape(reason)):
+        load_assumptions(write(tmp_path, data))
+
+
+def test_tracker_list_absent_or_not_a_list(stand_in, tmp_path):
+    data = one_state()
+    del data["trackers"]
+    assert load_assumptions(write(tmp_path, data)).trackers == []
+    assert "No tracker is listed." in judge(stand_in, trackers=[]).blocks
+    with pytest.raises(CheckError, match="trackers is not a list"):
+        load_assumptions(write(tmp_path, one_state(trackers={"name": "follower"})))
 
 
 def test_worst_device_in_both_orders(stand_in):
@@ -323,11 +682,18 @@ def test_unreadable_configuration_fails(tmp_path, capsys, text, reason):
 
 # what it cannot decide
 
-def test_unknown_device_path_fails(tmp_path, capsys):
+@pytest.mark.parametrize("path, vector", [
+    (("devices", 1), "@m.xsink.xnone.msky130_fd_pr__nfet_01v8_lvt"),
+    (("amplifiers", 1, "tails", 1), "@m.xsink.xnone.msky130_fd_pr__pfet_01v8_lvt"),
+])
+def test_unknown_device_path_fails(tmp_path, capsys, path, vector):
     data = one_state()
-    data["devices"][1]["path"] = "xsink.xnone"
+    entry = data
+    for key in path:
+        entry = entry[key]
+    entry["path"] = "xsink.xnone"
     status, lines = check_cli(tmp_path, capsys, write(tmp_path, data))
-    failed(status, lines, "no vector @m.xsink.xnone.msky130_fd_pr__nfet_01v8_lvt")
+    failed(status, lines, f"no vector {vector}")
 
 
 def test_garbled_value_fails(tmp_path, capsys, monkeypatch):
@@ -430,7 +796,8 @@ def test_missing_files_fail(tmp_path, capsys):
 @pytest.mark.parametrize("path", [
     ("netlist",), ("harness",), ("supply",), ("sweep", "step"), ("states",),
     ("devices", 0, "margin"), ("branches", 1, "tolerance"), ("amplifiers", 0, "relied"),
-    ("amplifiers", 0, "tails", 0, "model"), ("amplifiers",),
+    ("amplifiers", 0, "tails", 0, "model"), ("amplifiers",), ("trackers", 0, "name"),
+    ("trackers", 0, "node"), ("trackers", 1, "relied"), ("trackers", 1, "limit"),
 ])
 def test_missing_key_fails(tmp_path, capsys, path):
     data = one_state()
@@ -450,6 +817,16 @@ def test_missing_key_fails(tmp_path, capsys, path):
 def test_empty_sweep_fails(tmp_path, capsys, sweep, reason):
     status, lines = check_cli(tmp_path, capsys, write(tmp_path, one_state(sweep=sweep)))
     failed(status, lines, reason)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"step": 0}, "empty sweep"), ({"from": 0.9, "to": 0.3}, "empty sweep"),
+    ({"step": 0.007}, "do not land"),
+])
+def test_empty_amplifier_sweep_fails(tmp_path, capsys, changes, reason):
+    data = one_state()
+    data["amplifiers"][1].update(changes)
+    failed(*check_cli(tmp_path, capsys, write(tmp_path, data)), reason)
 
 
 def test_amplifier_sweep_short_of_its_guard_fails(tmp_path, capsys):
@@ -509,6 +886,7 @@ def test_dc_sweep_vectors_match_an_op(stand_in, tmp_path):
     lines = [".control", "op"]
     for name in ("vds", "vdsat", "id"):
         lines += [f"let op_{name} = {opcheck.vector(key, name)}", f"print op_{name}"]
+    lines += ["let op_error = v(follow) - v(cpout)", "print op_error"]
     output = run_ngspice(deck + "\n".join(lines + [".endc", ".end", ""]), tmp_path / "op")
 
     run = stand_in.runs[(TT, "out")]
@@ -517,3 +895,12 @@ def test_dc_sweep_vectors_match_an_op(stand_in, tmp_path):
         value, = read_figures(output, f"op_{name}")
         assert run.values[key][name][step] == pytest.approx(value, rel=1e-4)
     assert math.isclose(run.steps[step], 0.6, abs_tol=1e-9)
+
+    # the follower's tracking error, a few mV, from the op against the check's table
+    error, = read_figures(output, "op_error")
+    assert 1e-3 < abs(error) < 2e-2
+    sweep, voltages = run.tracked["follow"]
+    assert voltages[step] - sweep[step] == pytest.approx(error, abs=1e-6)
+    cells = tracker_cells(judge(stand_in, trackers=[
+        replace(tracker(stand_in, "follower"), relied=(0.6, 0.6))]), "follower")
+    assert cells["out"][:2] == [f"{error * 1e3:+.1f} mV", "0.600 V"]

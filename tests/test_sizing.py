@@ -51,11 +51,16 @@ def test_charge_budget_by_hand(sizes):
     assert sizes["charge"]["budget_fc"] == pytest.approx(0.3645, abs=1e-4)
 
 
-def test_divider_resistor_by_a_second_run(tmp_path, sizes):
-    length = sizes["dummy"]["res_l"]
-    output = run_ngspice(sizing.resistor_deck(length, "tt"), tmp_path)
-    resistance = read_figures(output, "rdiv")[0]
-    assert resistance == pytest.approx(2 * sizes["dummy"]["thevenin"], rel=0.02)
+def test_follower_sink_by_a_second_run(tmp_path, sizes):
+    """The output sink as drawn, at its weakest corner, carries the drive it was sized for."""
+    sink = sizes["follower"]["devices"]["out_n"]
+    corner = next(corner for corner in sizing.corners() if corner[0] == sink["weakest"])
+    deck = sizing.sink_deck(sizes["mirror_n"], sink["l"], *corner[1:])
+    deck = deck.replace(f"W={10 * sink['l']} L={sink['l']} nf=1", f"W={sink['w']} L={sink['l']} nf={sink['nf']}")
+    deck = deck.replace(f"/ {10 * sink['l']}", "/ 1")
+    current = read_figures(run_ngspice(deck, tmp_path), "per_um")[0]
+    target = sizing.FOLLOWER_DRIVE * sizing.ICP
+    assert target <= current <= target * 1.05
 
 
 def test_switch_node_by_a_ramp(tmp_path, sizes):

@@ -38,20 +38,21 @@ ICP_FLOOR = 45e-6
 ERROR_TIME = 30e-12
 SKEW_SHARE = 0.25          # of the zero-error charge budget, for true-to-complement skew
 DUMMY_STIFFNESS = 30       # dummy node over the larger switch node
-DUMMY_SHIFT = 0.2          # dummy node movement with one side held, volts
 
 # headroom split at VDD_MIN with CPOUT at the edge of its range
 SWITCH_DROP = 0.012
 MARGIN = 0.01              # Vds over Vdsat kept by every source and cascode
 # the mirror's Vds over its own margin at tt, for the spread of the cascode bias over the corners
-SHIFT = {"p": 0.0205, "n": 0.022}
+SHIFT = {"p": 0.0075, "n": 0.022}
 # the cascode's part of the headroom; the nfet side has room to spare, which goes to a wider
 # cascode that tracks the bias diode over the corners
 CASCODE_SHARE = {"p": 0.5, "n": 0.33}
 BODY = 0.01                # the cascode's Vdsat over the curve's, with its source off the bulk
 PUMP_TOLERANCE = 0.1       # the pump's branches, as the icp row
 BIAS_TOLERANCE = 0.25      # cascode bias branches, which only set a gate
-CASCODE_GAIN = 12          # least gm/gds of a cascode, so the output drifts under 0.5 % over CPOUT
+# least gm/gds of a cascode; the mirror sits close to its Vdsat, where each millivolt that the
+# cascode lets its drain move costs it about 0.2 % at ff, -40 C
+CASCODE_GAIN = 30
 
 # drawing
 FINGER_MAX = 10.0          # widest finger, um
@@ -70,9 +71,26 @@ FANOUT = 3.3
 KEEPERS = {"keep2": 0, "keep3": 1}
 MIM_DENSITY = 2e-15        # F/um2 of cap_mim_m3_1, before fringe
 MIM_SIDE_MAX = 30.0        # um, a side of the MIM capacitor
-# With the kit's xhigh_po resistors in the divider, a dc solution of the pump at some corners
-# lands on a state with the dummy node beyond a rail, and ngspice reports no trouble.
-RESISTOR = "res_high_po_0p69"
+
+# dummy-node driver: a follower with nfet and pfet input pairs folded into one cascode
+FOLLOWER_RANGE = CPOUT     # CPOUT range over which the design relies on the follower
+FOLLOWER_GUARD = 0.05      # band edges kept this far outside it
+FOLLOWER_TAIL = 2e-6       # each input pair's tail
+FOLLOWER_BIAS = 1e-6       # each tail's bias diode
+FOLLOWER_FOLD = 1.5        # fold current over the tail, so a cascode never starves
+TAIL_VDSAT = 0.08          # the tails' Vdsat, which sets where each pair gives out
+TAIL_LENGTH = 2.0
+PAIR_LENGTH = 2.0
+# input pairs in weak inversion, amps a square; the pfet at half the nfet's density
+PAIR_DENSITY = {"n": 50e-9, "p": 25e-9}
+FOLLOWER_DRIVE = 1.3       # what the output sinks, over ICP, at its weakest corner
+SINK_LENGTH = 1.0
+OUT_LENGTH = 0.5
+OUT_DENSITY = 1e-6         # the output pfet at the sink's tt current, amps a square
+FOLLOWER_CC = 2e-12        # Miller capacitor
+# tracking error allowed over the relied-on range: a quarter of the in-lock row's 20 fC a cycle
+LOCK_CHARGE = 1e-3 * 20e-12
+TRACK_SHARE = 0.25
 VDS_CURVE = 0.3
 JOBS = 1                   # ngspice runs at a time, from --jobs
 DENSITIES = [10 ** (exponent / 20) * 1e-9 for exponent in range(0, 101)]  # 1 nA to 100 uA a square
@@ -262,8 +280,8 @@ def bias_diode(build, polarity, mirror, cascode, vds):
     squares = IREF / density
     least = MODELS[MODEL[polarity]][0]
     length = max(cascode["l"], ceil_to(least / squares, 0.05))
-    return {"w": ceil_to(max(squares * length, least), 0.01), "l": length, "nf": 1, "density": density,
-            "gate": target}
+    width = ceil_to(max(squares * length, least), 0.01)
+    return {"w": width, "l": length, "nf": fingers_of(width), "density": density, "gate": target}
 
 
 def switch_deck(length, process, temp):
@@ -333,23 +351,78 @@ def switch_node(build, sizes, polarity):
     return float(line.split("=")[1])
 
 
-def resistor_deck(length, process):
-    return "\n".join([f"* resistor L={length}", f".lib {LIBRARY} {process}",
-                      "Vr a 0 0.1", f"XR a 0 0 sky130_fd_pr__{RESISTOR} L={length} mult=1",
-                      ".control", "op", "let rdiv = 0.1 / abs(i(vr))", "print rdiv", ".endc", ".end"])
+def sink_deck(mirror, length, process, temp):
+    """Current a um of an nfet whose gate sits on the IREF diode, at 0.6 V and the least supply."""
+    model = f"sky130_fd_pr__{MODEL['n']}"
+    return "\n".join([
+        f"* follower sink L={length} {process} {temp}",
+        f".lib {LIBRARY} {process}",
+        f".temp {temp}",
+        f"Vdd vdd 0 {VDD_MIN}",
+        f"Iref vdd g {IREF}",
+        f"XD g g 0 0 {model} W={mirror['w']} L={mirror['l']} nf={mirror['nf']}",
+        f"XS d g 0 0 {model} W={10 * length} L={length} nf=1",
+        "Vd d 0 0.6",
+        ".control",
+        "op",
+        f"let per_um = abs(i(vd)) / {10 * length}",
+        "print per_um",
+        ".endc",
+        ".end",
+    ])
 
 
-def resistor_length(build, resistance):
-    """Length of a divider resistor of the given value at tt, from two lengths."""
-    process = corners()[0][1]
-    values = []
-    for length in (5.0, 10.0):
-        output = run_ngspice(resistor_deck(length, process), Path(build) / "pfd_cp" / "curves" / f"res_{length}")
-        values.append(float(next(line for line in output.splitlines()
-                                 if line.strip().startswith("rdiv")).split("=")[1]))
-    per_um = (values[1] - values[0]) / 5.0
-    ends = values[0] - 5.0 * per_um
-    return snap((resistance - ends) / per_um, 0.01)
+def sink_width(build, mirror):
+    """Width of the follower's output sink that carries FOLLOWER_DRIVE x ICP at its weakest corner."""
+
+    def per_um(name, process, temp):
+        output = run_ngspice(sink_deck(mirror, SINK_LENGTH, process, temp), Path(build) / "pfd_cp" / "curves" / f"sink_{name}")
+        return read_figures(output, "per_um")[0], name
+
+    currents = at_corners(per_um)
+    least = min(currents)
+    width = ceil_to(FOLLOWER_DRIVE * ICP / least[0], 0.5)
+    return {"w": width, "l": SINK_LENGTH, "nf": fingers_of(width), "per_um": {name: value for value, name in currents},
+            "weakest": least[1], "least": least[0] * width}
+
+
+def scaled(unit, factor):
+    """A copy of a pump unit at the same density, carrying factor times its current."""
+    width = ceil_to(unit["w"] * factor, 0.05)
+    return {"w": width, "l": unit["l"], "nf": fingers_of(width)}
+
+
+def follower(build, sizes):
+    """The dummy-node driver, biased from the pump's own gates wherever the density allows."""
+    devices = {}
+    for polarity in "np":
+        density = densest(build, polarity, TAIL_LENGTH, TAIL_VDSAT)
+        width = ceil_to(FOLLOWER_TAIL / density * TAIL_LENGTH, 0.5)
+        devices[f"tail_{polarity}"] = {"w": width, "l": TAIL_LENGTH, "nf": fingers_of(width), "density": density}
+        bias = ceil_to(width * FOLLOWER_BIAS / FOLLOWER_TAIL, 0.5)
+        devices[f"bias_{polarity}"] = {"w": bias, "l": TAIL_LENGTH, "nf": fingers_of(bias)}
+        pair = ceil_to(FOLLOWER_TAIL / 2 / PAIR_DENSITY[polarity] * PAIR_LENGTH, 0.5)
+        devices[f"pair_{polarity}"] = {"w": pair, "l": PAIR_LENGTH, "nf": fingers_of(pair)}
+
+    # tail bias currents from the pump's mirrors, and the folded cascode at the pump's densities
+    devices["feed_p"] = scaled(sizes["mirror_p"], FOLLOWER_BIAS / IREF)
+    devices["feed_n"] = scaled(sizes["mirror_n"], FOLLOWER_BIAS / IREF)
+    fold = FOLLOWER_FOLD * FOLLOWER_TAIL / IREF
+    devices["fold"] = scaled(sizes["mirror_p"], fold)
+    devices["casc_p"] = scaled(sizes["cascode_p"], fold)
+    devices["casc_n"] = scaled(sizes["cascode_n"], fold)
+    devices["sink"] = scaled(sizes["mirror_n"], fold)
+
+    sink = sink_width(build, sizes["mirror_n"])
+    devices["out_n"] = sink
+    tt_current = sink["per_um"][corners()[0][0]] * sink["w"]
+    out = ceil_to(tt_current / OUT_DENSITY * OUT_LENGTH, 0.5)
+    devices["out_p"] = {"w": out, "l": OUT_LENGTH, "nf": fingers_of(out)}
+
+    side = min(MIM_SIDE_MAX, ceil_to(math.sqrt(FOLLOWER_CC / MIM_DENSITY), 0.5))
+    length = ceil_to(FOLLOWER_CC / (MIM_DENSITY * side), 0.5)
+    return {"devices": devices, "cc_w": side, "cc_l": length, "range": list(FOLLOWER_RANGE),
+            "guard": FOLLOWER_GUARD, "sink_ua": sink["least"] * 1e6}
 
 
 def charge_deck(title, drive, body, vdd=1.2):
@@ -439,15 +512,15 @@ def size(build="build"):
     sizes["switch"] = switch_size(build)
     sizes["driver_chain"] = driver_chain(build, switch_load(build, sizes["switch"]))
 
-    # dummy node: stiff against a 30 ps error, held by a divider at half the supply
+    # dummy node: stiff against a 30 ps error, and driven from CPOUT by the follower
     nodes = {polarity: switch_node(build, sizes, polarity) for polarity in "pn"}
     stiff = DUMMY_STIFFNESS * max(nodes.values())
     side = min(MIM_SIDE_MAX, ceil_to(math.sqrt(stiff / MIM_DENSITY), 0.5))
     length = ceil_to(stiff / (MIM_DENSITY * side), 0.5)
-    thevenin = DUMMY_SHIFT / (ICP * 1.1)
+    track = TRACK_SHARE * LOCK_CHARGE / (nodes["p"] + nodes["n"])
     sizes["dummy"] = {"c_up": nodes["p"], "c_down": nodes["n"], "c_wanted": stiff, "cap_w": side,
-                      "cap_l": length, "thevenin": thevenin,
-                      "res_l": resistor_length(build, 2 * thevenin)}
+                      "cap_l": length, "track_limit": track}
+    sizes["follower"] = follower(build, sizes)
 
     # charge budget of a zero-error cycle, and the static offset of a fixed dummy node
     budget = (CHARGE_GAIN - 0.70) * ICP_FLOOR * ERROR_TIME
@@ -482,7 +555,12 @@ def tcl(sizes):
     dummy = sizes["dummy"]
     put("cap_w", dummy["cap_w"])
     put("cap_l", dummy["cap_l"])
-    put("res_l", dummy["res_l"])
+    driver = sizes["follower"]
+    for name, unit in driver["devices"].items():
+        for key in ("w", "l", "nf"):
+            put(f"fol_{name}_{key}", unit[key])
+    put("fol_cc_w", driver["cc_w"])
+    put("fol_cc_l", driver["cc_l"])
     return "\n".join(lines) + "\n"
 
 
@@ -490,6 +568,9 @@ def assumptions(sizes, netlist="build/spice/pfd_cp.spice"):
     """What the operating-point check holds the schematic to."""
     pfet, nfet = f"sky130_fd_pr__{MODEL['p']}", f"sky130_fd_pr__{MODEL['n']}"
     UNITS = range(1, RATIO + 1)
+    SIDES = (1, 2)
+    driver = sizes["follower"]
+    fold = FOLLOWER_FOLD * FOLLOWER_TAIL
 
     def device(name, path, model, role):
         return {"name": name, "path": path, "model": model, "role": role, "margin": MARGIN}
@@ -506,7 +587,8 @@ def assumptions(sizes, netlist="build/spice/pfd_cp.spice"):
         "supply": "VDD",
         "sweep": {"node": "CPOUT", "from": CPOUT[0], "to": CPOUT[1], "step": 0.05},
         "states": {"up": {"UP": 1, "UPB": 0, "DN": 0, "DNB": 1},
-                   "dn": {"UP": 0, "UPB": 1, "DN": 1, "DNB": 0}},
+                   "dn": {"UP": 0, "UPB": 1, "DN": 1, "DNB": 0},
+                   "idle": {"UP": 0, "UPB": 1, "DN": 0, "DNB": 1}},
         "devices": [
             *(device(f"UP source {unit}", f"xpump.xmu{unit}", pfet, "source") for unit in UNITS),
             *(device(f"UP cascode {unit}", f"xpump.xcu{unit}", pfet, "cascode") for unit in UNITS),
@@ -518,6 +600,11 @@ def assumptions(sizes, netlist="build/spice/pfd_cp.spice"):
             device("10 uA branch cascode", "xbias.xcb", nfet, "cascode"),
             device("pfet diode", "xbias.xmp", pfet, "source"),
             device("pfet diode cascode", "xbias.xcp", pfet, "cascode"),
+            *(device(f"driver fold {side}", f"xpump.xfol.xf{side}", pfet, "source") for side in SIDES),
+            *(device(f"driver pfet cascode {side}", f"xpump.xfol.xc{side}", pfet, "cascode") for side in SIDES),
+            *(device(f"driver nfet cascode {side}", f"xpump.xfol.xk{side}", nfet, "cascode") for side in SIDES),
+            *(device(f"driver sink {side}", f"xpump.xfol.xs{side}", nfet, "source") for side in SIDES),
+            device("driver output sink", "xpump.xfol.xms", nfet, "source"),
         ],
         "branches": [
             *(branch(f"UP source {unit}", f"xpump.xmu{unit}", pfet, IREF) for unit in UNITS),
@@ -526,8 +613,19 @@ def assumptions(sizes, netlist="build/spice/pfd_cp.spice"):
             branch("pfet diode", "xbias.xmp", pfet, IREF),
             branch("pfet cascode bias", "xbias.xpb", pfet, IREF, BIAS_TOLERANCE),
             branch("nfet cascode bias", "xbias.xnb", nfet, IREF, BIAS_TOLERANCE),
+            *(branch(f"driver fold {side}", f"xpump.xfol.xf{side}", pfet, fold, BIAS_TOLERANCE)
+              for side in SIDES),
         ],
-        "amplifiers": [],
+        "amplifiers": [
+            {"name": "dummy-node driver", "margin": MARGIN, "relied": driver["range"],
+             "guard": driver["guard"], "from": driver["range"][0] - 2 * driver["guard"],
+             "to": driver["range"][1] + 2 * driver["guard"], "step": 0.005,
+             "tails": [{"path": "xpump.xfol.xtn", "model": nfet}, {"path": "xpump.xfol.xtp", "model": pfet}]},
+        ],
+        "trackers": [
+            {"name": "dummy node", "node": "xpump.dummy", "relied": driver["range"],
+             "limit": sizes["dummy"]["track_limit"]},
+        ],
     }
 
 
@@ -537,7 +635,13 @@ def report(sizes):
         unit = sizes[name]
         rows.append(f"| {name.replace('_', ' ')} unit | {unit['w']} | {unit['l']} | {unit['nf']} | "
                     f"{unit['density'] * 1e9:.1f} |")
+    for name, unit in sizes["follower"]["devices"].items():
+        density = f"{unit['density'] * 1e9:.1f}" if "density" in unit else ""
+        rows.append(f"| driver {name.replace('_', ' ')} | {unit['w']} | {unit['l']} | {unit['nf']} | {density} |")
     switch, dummy, charge = sizes["switch"], sizes["dummy"], sizes["charge"]
+    driver = sizes["follower"]
+    tails = " and ".join(f"{driver['devices'][f'tail_{polarity}']['density'] * 1e9:.0f} nA a square "
+                         f"({polarity}fet)" for polarity in "np")
     chain = sizes["driver_chain"]
     stages = ", ".join(f"inv_{name} ({capacitance * 1e15:.1f} fF)"
                        for name, capacitance in zip(chain["stages"], chain["inputs"]))
@@ -554,9 +658,12 @@ def report(sizes):
              f"(charge over VDD at tt). Stages {stages}, driving "
              f"{', '.join(f'{ratio:.2f}' for ratio in chain['ratios'])} times their input.",
              f"- Switch nodes: UP {dummy['c_up'] * 1e15:.1f} fF, DN {dummy['c_down'] * 1e15:.1f} fF; dummy "
-             f"node {dummy['c_wanted'] * 1e12:.2f} pF wanted, a MIM of "
-             f"{dummy['cap_w']} by {dummy['cap_l']} um; divider {dummy['thevenin'] / 1e3:.2f} kohm Thevenin, "
-             f"{RESISTOR} of L = {dummy['res_l']} um each side.",
+             f"node {dummy['c_wanted'] * 1e12:.2f} pF wanted, a MIM of {dummy['cap_w']} by {dummy['cap_l']} um.",
+             f"- Dummy-node driver: relied on from {driver['range'][0]} to {driver['range'][1]} V with band "
+             f"edges kept {driver['guard'] * 1e3:.0f} mV outside; tails of {FOLLOWER_TAIL * 1e6:.0f} uA at "
+             f"{tails}; output sink {driver['sink_ua']:.1f} uA at its weakest corner; Miller capacitor "
+             f"{driver['cc_w']} by {driver['cc_l']} um. Tracking error allowed {dummy['track_limit'] * 1e3:.1f} mV "
+             f"({TRACK_SHARE:.2f} of the in-lock row's {LOCK_CHARGE * 1e15:.0f} fC a cycle).",
              f"- Charge budget of a zero-error cycle at g = {CHARGE_GAIN}: {charge['budget_fc']:.3f} fC. "
              f"A dummy node 10 mV from CPOUT costs {charge['offset_fc_per_10mv']:.2f} fC a cycle; the "
              f"gain loss of the shared node is {charge['gain_loss'] * 100:.1f} %."]
@@ -590,7 +697,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizes.tcl").write_text(tcl(sizes))
     (folder / "sizes.json").write_text(json.dumps(sizes, indent=2, default=str) + "\n")
-    (folder / "assumptions.json").write_text(json.dumps(assumptions(sizes), indent=2) + "\n")
+    (folder / "assumptions.json").write_text(json.dumps(assumptions(sizes, str(build / "spice" / "pfd_cp.spice")), indent=2) + "\n")
     (folder / "sizing.md").write_text(report(sizes))
     print(report(sizes))
 

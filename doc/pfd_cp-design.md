@@ -20,11 +20,15 @@ read.
 | signmux | UPI DNI SIGN UPS DNS VDD VSS | two transmission-gate 2:1 multiplexers with the same gates in both states |
 | driver | IN T C VDD VSS | the switch driver of one signal: a pass gate and an inverter that split IN into true and complement, two tapered chains of four inverters, and cross-coupled keepers between the chains after stages 2 and 3 |
 | bias | IREF PBIAS CASCN CASCP VDD VSS | IREF into a cascoded nfet diode, the 10 uA branch into the cascoded pfet diode, and the wide-swing cascode bias |
-| pump | UP UPB DN DNB CPOUT IREF PBIAS CASCN CASCP VDD VSS | the cascoded UP source and DN sink (five units each), four complementary switches, and the dummy node |
+| pump | UP UPB DN DNB CPOUT IREF PBIAS CASCN CASCP VDD VSS | the cascoded UP source and DN sink (five units each), four complementary switches, the dummy node's capacitor and its driver |
+| follower | IN OUT IREF PBIAS CASCN CASCP VDD VSS | the dummy-node driver: nfet and pfet input pairs with their tails and tail bias, a folded cascode with an nfet mirror, and a class-A output stage with a Miller capacitor |
 | pfd_cp | REF DIV SIGN IREF CPOUT VDD VSS | the detector, the multiplexer, one driver for UP and one for DN, the bias and the pump |
 
-Every sheet is drawn as a circuit, with wires inside each flip-flop, chain and multiplexer
-and between the sub-blocks, and labels only on ports and on VDD and VSS.
+Every sheet is drawn as a circuit, with wires inside each flip-flop, chain, multiplexer and
+branch and between the sub-blocks. Labels are used only on ports and on VDD and VSS, which
+includes the bias nets where they enter the pump, bias and follower sheets as ports. In the
+pump and bias sheets each branch runs from rail to rail with mirror, cascode and switch
+stacked as in the circuit, and the gates of each mirror row share one wire.
 `bash xschem/plot.sh SHEET SIZES OUT.svg` draws a sheet for review.
 
 The gates and switches are the library's own primitives. Their symbols (`xschem/gates/`)
@@ -55,7 +59,12 @@ left for the two devices' Vdsat.
 1. The pfet cascode takes half of the UP budget and the nfet cascode a third of the DN
    budget, less 10 mV for the body effect that the curves leave out. The density is the
    highest whose Vdsat stays under that at every corner, and the length the shortest
-   whose gm/gds is 12 or more (under 0.5 % of drift over CPOUT).
+   whose gm/gds is 30 or more at every corner. The UP mirror sits only 12 to 25 mV over
+   its Vdsat at ff, -40 C, 1.1 V, where each millivolt that its drain moves costs about
+   0.2 % of its current, so the cascode must hold that drain against both CPOUT and VDD.
+   A gain of 12 (0.5 um) let the drain move 17 mV over CPOUT and 9 mV over the supply,
+   which left the mismatch and line rows at 4.42 and 2.99 % (attempt 13 below). The pfet
+   cascode is now 1.0 um long. The nfet cascode reaches 43 at 0.35 um.
 2. The mirror density follows from the other half of the budget in the same way. Its gate
    area comes from the Monte Carlo row. A 3-sigma of 6 % less a fifth for systematic
    mismatch gives 1.6 % of sigma for Iup - Idn, shared in quadrature by the three copies
@@ -66,24 +75,27 @@ left for the two devices' Vdsat.
    into the pfet diode carries the mirror_length fault.
 3. The bias diodes are found from a replica: a mirror unit under its cascode, whose gate
    is swept at tt, gives the cascode gate that leaves the mirror at its own worst Vdsat
-   plus its margin plus a shift (20.5 mV for the pfet, 22 mV for the nfet). The shift
+   plus its margin plus a shift (7.5 mV for the pfet, 22 mV for the nfet). The shift
    covers the bias's drift over the corners, and was set by the operating-point check
-   (attempts 3 to 6 below). The diode at IREF with that Vgs sets W/L.
+   (attempts 3 to 6 and 13 below). The diode at IREF with that Vgs sets W/L. The diode's
+   width moves in steps because its density is read off the tt curve on a 5 mV grid:
+   shifts of 6 to 9 mV all give the same 12.23 um diode.
 4. The switch pfet is sized for 12 mV at 50 uA with CPOUT at 0.85 V, from the on
    resistance of a W/L = 10 device at the worst corner. The nfet is half its width at the
    same length.
 5. The switch node's capacitance is taken by .ac from the drawn cascode and both
-   switches: 134 fF for UP and 101 fF for DN. The dummy node holds 30 times the larger,
-   4.0 pF, as one MIM capacitor of 30 by 67 um, so the small-error gain is
-   C_D / (C_D + C_S) = 0.968.
+   switches: 168.5 fF for UP (134 fF with the 0.5 um cascode) and 101 fF for DN. The
+   dummy node holds 30 times the larger, 5.05 pF, as one MIM capacitor of 30 by 84.5 um,
+   so the small-error gain is C_D / (C_D + C_S) = 0.968.
 6. The charge budget of a zero-error cycle at g = 0.97 is (0.97 - 0.70) x 45 uA x 30 ps =
    0.36 fC.
+7. The dummy-node driver is sized in the next section.
 
 | Unit | W (um) | L (um) | Fingers | Density (nA a square) |
 |---|---|---|---|---|
 | pfet mirror | 177.0 | 2.8 | 18 | 158 |
-| pfet cascode | 45.0 | 0.5 | 5 | 112 |
-| pfet bias diode | 5.65 | 0.5 | 1 | 886 |
+| pfet cascode | 79.5 | 1.0 | 8 | 126 |
+| pfet bias diode | 12.23 | 1.0 | 2 | 818 |
 | nfet mirror | 24.5 | 6.1 | 3 | 2512 |
 | nfet cascode | 7.0 | 0.35 | 1 | 501 |
 | nfet bias diode | 0.5 | 0.35 | 1 | 7028 |
@@ -97,51 +109,94 @@ section Matched pair mismatch), and holds a fifth of the row back for systematic
 
 ## Dummy node
 
-The dummy node is fixed near half the supply by a divider of two res_high_po_0p69
-resistors (3.6 kohm Thevenin, 14.3 um long) and the 4 pF capacitor, with no tracking
-amplifier. Both currents flow into it while neither is steered to CPOUT, so in lock it
-carries only their difference. With one side held it moves by up to 0.2 V, which the
-divider's Thevenin resistance was sized for, and the operating-point check shows every
-source and cascode in saturation there.
+Both currents flow into the dummy node while neither is steered to CPOUT, so in lock it
+carries only their difference. A switch node that swings between the dummy node and CPOUT
+gives CPOUT (C_Su + C_Sd) x (V_dummy - V_CPOUT) a cycle, 2.7 fC for every 10 mV here, so the
+dummy node must follow CPOUT over the whole output range (DR20). It is held by the 5.05 pF
+capacitor against a 30 ps error and by a unity-gain follower from CPOUT over microseconds
+(`xschem/follower.sch`).
 
-The two choices compare by their static offset. A switch node that swings between the
-dummy node and CPOUT gives CPOUT (C_Su + C_Sd) x (V_dummy - V_CPOUT) a cycle, which is
-2.35 fC for every 10 mV here. The fixed node sits at VDD/2, so with CPOUT at 0.6 V it costs
-about 12 fC a cycle at 1.1 V and at 1.3 V (50 mV off) and about 59 fC with CPOUT at
-0.85 V. A tracking follower would cost its own offset, 0.5 fC for 2 mV. Both are far from
-the 0.36 fC budget except a tracking node with a sub-millivolt offset, so the deadzone
-row, which reads the net charge with CPOUT at 0.6 V, is expected to fail with this dummy
-node at 1.1 V and 1.3 V. The fixed node was kept for this issue because the first
-follower tried (attempt 1) could not hold the dummy node with one side held. The choice is
-to be made again with the dead-zone bench. The bench now measures it: the zero-error
-cycle nets -19.5 to -17.1 fC at 1.1 V and 26.9 to 33.5 fC at 1.3 V (section Dead-zone and
-lock benches), and the tracking driver is the next issue's.
+The follower has an nfet and a pfet input pair, each with a 2 uA tail. The nfet pair's
+drains fold into two pfet sources of 3 uA with pfet cascodes, the pfet pair's drains into an
+nfet mirror under nfet cascodes, and the mirror turns the summed difference into the gate
+drive of a pfet output device. A fixed nfet sink of 65.5 uA at its weakest corner (1.3 times
+Icp) sits under it, so the follower can sink the UP current with DN held and source the DN
+current with UP held. A Miller capacitor of 2 pF from the stage's output node to the dummy
+node splits the poles against the dummy node's 5 pF. Every current comes from the pump's own
+gates: the fold sources, cascodes and mirror are copies of the pump's units at 0.3 of their
+current (same densities, so the cascode gates CASCP and CASCN bias them as they bias the
+pump), and the tails come from two bias diodes of 1 uA fed by 0.1 copies of the pump's
+mirrors.
+
+The tails set where each pair gives out. The sizing draws them at the highest density
+whose Vdsat stays under 80 mV at every corner (398 nA a square for the nfet, 56 for the
+pfet) and the input pairs in weak inversion (50 and 25 nA a square), so at ff, -40 C, 1.1 V,
+where the lvt thresholds sum highest of the locked corners, the nfet tail is saturated from
+0.48 V up and the pfet tail up to 0.58 V, an overlap of 100 mV. At every locked corner and
+supply one tail or both are saturated from 0.30 to 0.90 V, the relied-on range of 0.35 to
+0.85 V with its 50 mV guard (operating-point check). At the ss, -40 C, 1.1 V crossing the
+stage has a dead band from 0.43 to 0.52 V. There the tails are starved but not off, and the
+dummy node stays within 3.4 mV of CPOUT in every held state, which is the stated safe state:
+within the tracking limit, so the idle source and sink keep their saturation.
+
+The sizing states what the design relies on (sizing record and the driver's record,
+`make follower`, `designs/pfd_cp/follower.py`):
+
+| Figure | Value | How |
+|---|---|---|
+| relied-on range | 0.35 to 0.85 V, band edges 50 mV outside | sizing; held by the operating-point check at every locked point |
+| tracking error allowed | 18.6 mV | a quarter of the in-lock row's 20 fC a cycle over C_Su + C_Sd |
+| tracking error at 0.6 V, idle | -0.2 to +0.3 mV | op at every corner and supply (driver's record) |
+| output resistance at 0.6 V, tt, 1.2 V | 2.71 ohm by hand, 2.93 ohm by .ac | hand figure from the op's gm and gds; .ac probe at 100 Hz |
+| output resistance times idle current | 3 uV for 1 uA | negligible against the offset |
+| random offset at 0.6 V | 1.73 mV sigma, 1.40 fC at 3 sigma | the kit's threshold mismatch on the pairs, fold sources and mirror |
+
+The hand output resistance is R2 / (1 + Gm1 R_Y gm_MO R2), with Gm1 the two pairs'
+transconductance, R_Y the stage output node's cascoded resistance up and down and R2 the
+output devices' parallel resistance. It is compared with the .ac figure in
+`tests/test_follower.py` within a quarter.
+
+A divider held the dummy node before this driver (attempt 1 of the driver below and
+attempts 2 to 10). It sat at VDD/2, 50 mV from the benches' 0.6 V at 1.1 and 1.3 V, and
+cost about 12 fC a cycle there and 59 fC with CPOUT at 0.85 V, which failed the in-lock row
+from the 0.35 and 0.85 V starts at every point. The follower's own offset costs at most
+0.08 fC (0.3 mV) at 0.6 V, and its random offset 1.40 fC at 3 sigma.
 
 ## Operating-point check
 
 `bakeplate/opcheck.py` (`make opcheck`, run by `make test`) drives the pump and bias
-sheets with UP and DN held at the rails, sweeps CPOUT from 0.35 V to 0.85 V in 50 mV steps
-at every locked corner and supply, and holds each source and cascode to |Vds| - Vdsat of at
-least 10 mV and each branch to its tolerance (10 % for the pump's branches, as the icp
-row, and 25 % for the cascode bias branches, which only set a gate). The sizing states
-these in `build/pfd_cp/assumptions.json`. It also fails when any node of the block lies
-more than 0.1 V beyond a rail. The block has no amplifier, so the band-edge sweep of DR11
-and DR17 has nothing to check here. Its code runs on a stand-in follower in the tests.
-`make records` copies the table into the operating-point record
+sheets with UP held, DN held and both idle (each switched to the dummy node), sweeps CPOUT
+from 0.35 V to 0.85 V in 50 mV steps at every locked corner and supply, and holds each
+source and cascode to |Vds| - Vdsat of at least 10 mV and each branch to its tolerance
+(10 % for the pump's branches, as the icp row, and 25 % for the cascode bias branches and
+the driver's fold sources, which only set a gate or a fold). The sizing states these in
+`build/pfd_cp/assumptions.json`. It also fails when any node of the block lies more than
+0.1 V beyond a rail. `make records` copies the table into the operating-point record
 (doc/pfd_cp-operating-point.md).
 
-The last run passed. The least slack was 0.7 mV, on the UP cascodes at ss, 100 C, 1.1 V
-with UP held and CPOUT at 0.85 V. The UP mirror at ff, -40 C, 1.1 V is next. This is the
-headroom fight that the architecture names as the principal risk, and the check shows
-that the budget is spent.
+Two more judgements cover the dummy-node driver. The band-edge sweep (DR11, DR17) runs the
+driver's input from 0.25 to 0.95 V in 5 mV steps in every state and finds where each
+tail's |Vds| - Vdsat crosses 10 mV. Each tail's edges are printed. The stage works
+wherever at least one tail is saturated, so the edges of that union gate: the check fails
+when a step inside the relied-on range widened by its guard (0.30 to 0.90 V) has no
+saturated tail, or when the union's edge reaches into that window from the step next to
+it. The tracker reads the dummy node less CPOUT at every step and fails when its largest
+magnitude inside the relied-on range passes the tracking limit of 18.6 mV. At the ss,
+-40 C, 1.1 V crossing both tables are printed and never gate.
+
+The last run passed. The least slack was 1.4 mV, on the UP sources at ff, -40 C, 1.1 V
+with DN held, the UP current in the dummy node and CPOUT at 0.85 V. The driver's own
+devices kept at least 7.5 mV, on its sink at ff, -40 C, 1.1 V with UP held and CPOUT at
+0.35 V. The tracking error over 0.35 to 0.85 V stayed within -1.2 and +1.5 mV at every locked
+point and state, and at the crossing within -3.4 mV (UP held, CPOUT at 0.35 V).
 
 The check's runs use the [spice] options of `signoff/pfd_cp.toml`, gmin of 1e-15
-included. With the xhigh_po resistors first drawn in the divider, gmin stepping once
+included. With the xhigh_po resistors first drawn in the old divider, gmin stepping once
 settled on states with the dummy node beyond a rail (-2.0 V at tt, 1.3 V and +3.3 V at
 ss, 100 C, 1.3 V) while reporting no trouble, which the rail test now fails. On the
-present block the nodes nearest a rail are the divider's lower tap at 0.020 V and the UP
-mirror's drain 96 mV under VDD at 1.1 V (`python3 -m bakeplate.opcheck` on the schematic
-of this issue, UP and DN held, every corner and supply).
+present block the nodes nearest a rail are the driver's nfet tail node, 0.1 mV over VSS
+with UP held and the input at 0.25 V at ff, -40 C, 1.1 V, and its pfet tail node at VDD
+with the input at 0.95 V, both outside the relied-on range where the tails give out.
 
 ## Switch drivers
 
