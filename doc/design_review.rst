@@ -137,10 +137,15 @@ affects a record.
        to 0.55 V where neither half conducts.
      - high
      - Replaced by the fix of DR17.
-     - The block has no amplifier: the dummy node is a fixed divider
-       (pump design notes, section Dummy node). The band-edge sweep of
-       ``bakeplate/opcheck.py`` is tested on a stand-in follower in
-       ``tests/test_opcheck.py``.
+     - The dummy-node driver (``xschem/follower.sch``) has an nfet and a pfet
+       input pair. ``make opcheck`` sweeps both tails in 5 mV steps at every
+       locked corner and supply and gates the union: at ff, -40 C, 1.1 V the
+       tails overlap from 0.48 to 0.58 V, and one is saturated from 0.30 to
+       0.90 V everywhere. At ss, -40 C, 1.1 V the stage has a dead band from
+       0.43 to 0.52 V, printed without gating, with the dummy node within
+       3.4 mV of CPOUT (pump design notes, sections Dummy node and
+       Operating-point check). ``tests/test_opcheck.py`` holds the union on a
+       complementary stand-in.
    * - DR12
      - Default tolerances allow 4 fC over a 4 us integral against a 1.5 fC
        signal, and 0.6 mV on 0.6 V against a 1 mV limit.
@@ -164,19 +169,24 @@ affects a record.
      - The DN sink has a fixed part of at least 40 uA and a trimmed part of at
        most 20 uA, and the recovery row needs 25 uA pulling back from each
        rail.
-     - The plain pump met the mismatch row, so no matching loop was drawn.
+     - No matching loop is drawn. One was designed in an exploration deck
+       with a fixed 41 uA and a steered 20 uA trim: it held Iup - Idn within
+       0.023 uA in DC and pulled 41 uA back from VDD, but lagged the pump
+       bench's 100 ns steps (4.9 % against 2.05 % for the plain pump), and
+       the mismatch term it removes is under 0.5 fC against 4 to 8 fC of
+       skew and injection (pump design notes, section Charge budget).
        ``benches/recovery.sp`` with ``tests/test_pump_bench.py::test_recovery*``
        (a sink trimmed off at VDD reads near 0 and below 25). The recovery row
-       reads at least 50.2 uA at all nine points on the schematic.
+       reads at least 49.5 uA at all nine points on the schematic.
    * - DR14
      - The budget points 0.35, 0.6 and 0.85 V all pass while neither input
        pair conducts at 0.5 V.
      - high
      - Replaced by the fix of DR17. The full pump bench still runs at the ss,
        -40 C, 1.1 V crossing.
-     - The full pump bench ran once at ss, -40 C, 1.1 V: mismatch 5.92 %,
-       a miss listed under ``plan:study:crossings``. The other crossings
-       wait for that study.
+     - The full pump bench ran once at ss, -40 C, 1.1 V on the block with the
+       driver and the 1.0 um UP cascode: mismatch 2.52 % (5.92 % before). The
+       crossing study waits (``plan:study:crossings``).
    * - DR15
      - A charge window ending 200 ns after the reset counts 0.2 fC of a 1 nA
        idle current, so net_ratio reads 0.87 where the whole period gives
@@ -194,13 +204,15 @@ affects a record.
      - The dummy node holds at least 30 times the larger switch node's
        capacitance, or UP and DN each get a dummy node and driver. The sizing
        code computes both capacitances.
-     - ``designs/pfd_cp/sizing.py`` computes 134 fF (UP) and 101 fF (DN)
-       and draws 4.0 pF, checked by
+     - ``designs/pfd_cp/sizing.py`` computes 168.5 fF (UP) and 101 fF (DN)
+       and draws 5.05 pF, checked by
        ``tests/test_sizing.py::test_dummy_node_is_stiff`` and against a ramp
-       in ``test_switch_node_by_a_ramp``. The dead-zone bench reads a gain
+       in ``test_switch_node_by_a_ramp``. The driver holds the node over
+       microseconds with 2.9 ohm at 100 Hz (``tests/test_follower.py``
+       compares the hand figure with .ac). The dead-zone bench reads a gain
        near 0.5 on a stand-in with C_D equal to C_S
        (``tests/test_deadzone_bench.py``), and deadzone_gain is met on the
-       schematic at every point.
+       schematic at every point with the tracking driver (1.04 to 1.22).
    * - DR17
      - Diode-connected lvt devices need 1.33 V together at ss, -40 C, so points
        at 0.45, 0.5 and 0.55 V fail every run, while a narrower band can fall
@@ -209,10 +221,15 @@ affects a record.
      - The sizing states each amplifier's relied-on CPOUT range, and the
        operating-point check finds band edges in 5 mV steps at every locked
        corner and supply. Outside the range the amplifier settles safely.
-     - ``bakeplate/opcheck.py`` in ``make test``;
-       ``tests/test_opcheck.py`` (an edge just inside and just outside the
-       range plus 50 mV, a crossing that never gates). The block lists no
-       amplifier, so no range is relied on.
+     - The sizing relies on the dummy-node driver from 0.35 to 0.85 V with a
+       guard of 50 mV (sizing record), and ``make opcheck`` in ``make test``
+       sweeps its tails at every locked point and gates the union's edges
+       and the tracking error (18.6 mV). The safe state at the crossing is
+       the dummy node within 3.4 mV of CPOUT. ``tests/test_opcheck.py``: an
+       edge just inside and just outside the range plus 50 mV, a
+       complementary stage with a dead band one step either side of the
+       guard and its tails in both orders, tracking errors of both signs in
+       both orders and just past the limit, a crossing that never gates.
    * - DR18
      - At ss, 100 C, 1.1 V with Icp of 47 uA and Q0 of -0.44 fC, inside a
        fixed 0.45 fC budget, net_ratio is 0.69.
@@ -231,9 +248,13 @@ affects a record.
      - high
      - The sizing budget states the random terms at 3 sigma, and the dead-zone
        deck runs over mismatch outside CI.
-     - ``make mc-deadzone SAMPLES=N``; 40 samples at tt, 1.2 V are in the
-       design notes (section Dead-zone and lock benches): over 39 samples
-       that ran, q0_fc has a sigma of 2.84 fC and net_ratio of 3.17.
+     - The budget record states 1.17 fC at 3 sigma from Iup - Idn over the
+       overlap and 1.40 fC from the driver's offset (1.73 mV sigma); the
+       driver's output resistance times 1 uA of idle current is 3 uV
+       (``make follower``, ``make budget``). ``make mc-deadzone
+       SAMPLES=40`` with the driver: q0_fc sigma 2.11 fC, net_ratio sigma
+       2.55, gain_ratio 1.04 to 1.22 (pump design notes, section Dead-zone
+       and lock benches).
    * - DR20
      - A loop locked at 0.45 V with the dummy node at 0.65 V nets 47 fC a
        cycle, 2.35 mV on 20 pF, and a lock bench started at 0.6 V only never
@@ -241,9 +262,10 @@ affects a record.
      - high
      - The lock bench starts at 0.35, 0.6 and 0.85 V, and the dummy driver is
        relied on over the whole range or the miss is listed.
-     - ``benches/lock.sp`` (three copies of the block, one for each start). The
-       fixed dummy node misses from 0.35 and 0.85 V, listed as
-       lock_step/schematic. The tracking driver is the next issue's.
+     - ``benches/lock.sp`` (three copies of the block, one for each start).
+       With the tracking driver, relied on over 0.35 to 0.85 V, lock_step is
+       met at every point and start on the schematic, worst 0.49 mV at ss,
+       1.3 V from 0.35 V (6.42 mV with the fixed divider).
    * - DR21
      - 20 ps between the true and complement gate edges moves 1.4 to 2.6 fC
        between UP and DN, with a sign that changes with the corner.
@@ -252,7 +274,8 @@ affects a record.
        study reports the skew against the limit that its share gives.
      - ``designs/pfd_cp/overlap.py`` (``make overlap``) measures S and the skew
        of both pairs at every point, with ``tests/test_overlap.py``. The skew
-       is 29 to 71 ps against limits of 0.26 to 2.1 ps, a miss named in the
+       is 29 to 71 ps against limits of 0.30 to 2.0 ps, and S x skew is 0.7 to
+       3.5 fC in the budget record (``make budget``), a miss named in the
        deadzone/schematic row.
    * - DR22
      - A replica reset left in place by a one-gate cut keeps both rows met, so

@@ -104,10 +104,6 @@ def corners(limits=LIMITS):
     return found
 
 
-def snap(value, grid=0.01):
-    return round(round(value / grid) * grid, 6)
-
-
 def ceil_to(value, grid):
     return round(math.ceil(value / grid - 1e-9) * grid, 6)
 
@@ -376,14 +372,16 @@ def sink_width(build, mirror):
     """Width of the follower's output sink that carries FOLLOWER_DRIVE x ICP at its weakest corner."""
 
     def per_um(name, process, temp):
-        output = run_ngspice(sink_deck(mirror, SINK_LENGTH, process, temp), Path(build) / "pfd_cp" / "curves" / f"sink_{name}")
+        folder = Path(build) / "pfd_cp" / "curves" / f"sink_{name}"
+        output = run_ngspice(sink_deck(mirror, SINK_LENGTH, process, temp), folder)
         return read_figures(output, "per_um")[0], name
 
     currents = at_corners(per_um)
     least = min(currents)
     width = ceil_to(FOLLOWER_DRIVE * ICP / least[0], 0.5)
-    return {"w": width, "l": SINK_LENGTH, "nf": fingers_of(width), "per_um": {name: value for value, name in currents},
-            "weakest": least[1], "least": least[0] * width}
+    return {"w": width, "l": SINK_LENGTH, "nf": fingers_of(width),
+            "per_um": {name: value for value, name in currents}, "weakest": least[1],
+            "least": least[0] * width}
 
 
 def scaled(unit, factor):
@@ -697,7 +695,8 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizes.tcl").write_text(tcl(sizes))
     (folder / "sizes.json").write_text(json.dumps(sizes, indent=2, default=str) + "\n")
-    (folder / "assumptions.json").write_text(json.dumps(assumptions(sizes, str(build / "spice" / "pfd_cp.spice")), indent=2) + "\n")
+    netlist = str(build / "spice" / "pfd_cp.spice")
+    (folder / "assumptions.json").write_text(json.dumps(assumptions(sizes, netlist), indent=2) + "\n")
     (folder / "sizing.md").write_text(report(sizes))
     print(report(sizes))
 

@@ -67,19 +67,22 @@ check start at a time (2 unless set).
 
 More targets serve the block while it is designed:
 
-    make opcheck        # every source and cascode of the pump against its operating point, and
-                        # every node within 0.1 V of the rails, with the benches' [spice] options
+    make opcheck        # every source and cascode of the pump against its operating point, every
+                        # node within 0.1 V of the rails, and the dummy-node driver's input range
+                        # and tracking error, with the benches' [spice] options
+    make follower       # the driver's tracking error at 0.6 V, output resistance and random offset
     make overlap        # the reset-overlap study: least pulse through the drivers, skew, chain length
     make budget         # the zero-error charge budget term by term, from the last signoff run and study
-    make records        # make opcheck, overlap and budget, then copy their tables and the sizing table into doc/
+    make records        # make opcheck, overlap, follower and budget, then copy their tables and the
+                        # sizing table into doc/
     make mc SAMPLES=N   # the Monte Carlo pump bench with N samples, outside CI
     make mc-deadzone SAMPLES=N   # the dead-zone bench over mismatch at tt, 1.2 V, outside CI
     make netlist        # the block's netlist alone, from sizes already built
 
 `make`, `make test`, `make schematic`, `make opcheck` and `make overlap` write
 their results under `build/` only; the unit tests keep their folders in `build/pytest`. The committed records
-`doc/pfd_cp-sizing.md`, `doc/pfd_cp-operating-point.md`, `doc/pfd_cp-overlap.md`
-and `doc/pfd_cp-budget.md` are copied from the build by `make records`, once the
+`doc/pfd_cp-sizing.md`, `doc/pfd_cp-operating-point.md`, `doc/pfd_cp-overlap.md`,
+`doc/pfd_cp-follower.md` and `doc/pfd_cp-budget.md` are copied from the build by `make records`, once the
 operating-point check and the study have passed and after a `signoff run`.
 
 ## The PFD and charge pump

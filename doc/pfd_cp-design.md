@@ -266,22 +266,26 @@ drift between the chain's minimum inverters and the drivers' wide stages over th
 and for the wiring that extraction will add to the drivers. The study fails when the
 sizing's DELAY_STAGES differs from its choice.
 
-The run behind the overlap record (`python3 -m designs.pfd_cp.overlap build --jobs 6` on
-commit 2fbb2fe's netlist, 31 min on six cores, OVERLAP PASS) found:
+The run behind the overlap record (`make overlap JOBS=4` on commit ecaf32c, with the
+dummy-node driver and the 1.0 um UP cascode, 7 min on four cores, OVERLAP PASS) found:
 
 | Point | Least width (ps) | Worst skew, UP / DN (ps) | S (fC/ps) | Skew limit (ps) | Chain of 10 (ps) |
 |---|---|---|---|---|---|
-| tt 27 C 1.1 / 1.2 / 1.3 V | 641 / 499 / 424 | +50/+52, +44/+46, +40/+41 | 0.092 / 0.160 / 0.347 | 0.99 / 0.57 / 0.26 | 1044 / 871 / 750 |
-| ss 100 C 1.1 / 1.2 / 1.3 V | 831 / 704 / 597 | +69/+71, +59/+61, +54/+54 | 0.112 / 0.182 / 0.351 | 0.81 / 0.50 / 0.26 | 1441 / 1190 / 1019 |
-| ff -40 C 1.1 / 1.2 / 1.3 V | 498 / 389 / 331 | +36/+37, +32/+33, +29/+30 | 0.079 / 0.146 / 0.346 | 1.15 / 0.63 / 0.26 | 777 / 652 / 563 |
-| ss -40 C 1.1 V (crossing) | 810 | +54/+59 | -0.043 | 2.13 | 1286 |
+| tt 27 C 1.1 / 1.2 / 1.3 V | 641 / 499 / 424 | +49/+52, +44/+46, +40/+41 | 0.119 / 0.149 / 0.288 | 0.76 / 0.61 / 0.32 | 1044 / 871 / 750 |
+| ss 100 C 1.1 / 1.2 / 1.3 V | 831 / 704 / 597 | +68/+71, +59/+61, +54/+54 | 0.132 / 0.171 / 0.301 | 0.69 / 0.53 / 0.30 | 1441 / 1190 / 1019 |
+| ff -40 C 1.1 / 1.2 / 1.3 V | 498 / 389 / 331 | +36/+37, +32/+33, +29/+30 | 0.114 / 0.135 / 0.275 | 0.80 / 0.67 / 0.33 | 777 / 652 / 563 |
+| ss -40 C 1.1 V (crossing) | 810 | +54/+59 | -0.046 | 2.00 | 1286 |
+
+Widths, skews and the chain are as in the run on commit 2fbb2fe's netlist (`--jobs 6`,
+31 min with two ngspice threads a run); S moved by up to 0.06 fC/ps with the driver and the
+larger UP switch node.
 
 UP and DN need the same width at every point, and the chain of 10 covers 1.5 times it
 everywhere. The point nearest its bound is ff, -40 C, 1.1 V (777 ps against 747). Eight
 stages fall short at tt, 1.1 V (902 against 962 ps) and at ff, -40 C, 1.3 V (485 against
 497).
 
-The skew is 29 to 71 ps against limits of 0.26 to 2.1 ps, so the skew term misses the
+The skew is 29 to 71 ps against limits of 0.30 to 2.0 ps, so the skew term misses the
 budget by one to two orders at every point. It is the worse of the two edges, with the
 true output late on the falling edge. This is a listed miss (deadzone/schematic in
 `signoff/pending`). The keepers halve it, and the next step is a driver whose two outputs
@@ -337,31 +341,42 @@ values moved by up to 0.1 between two maximum steps at tt. With trtol=1 the same
 reltol, abstol, vntol and chgtol, ten times each, stopped that deck with "Timestep too
 small" near the first REF pulse, so the tolerance study of the next issue starts from here.
 
-`signoff run signoff/pfd_cp.toml` on commit 2fbb2fe's work tree, pinned to two cores
-(`taskset -c 0,1`), ended in SIGNOFF OPEN. It took 59 min (89 min of CPU), and its faults
-check caught reset_one_gate.
+`signoff run signoff/pfd_cp.toml` on commit ecaf32c's build (eight cores shared with other
+runs, 674 s for the spec check) gave, with the dummy node tracking CPOUT:
 
-| Point | deadzone_gain, four values | q0_fc, SIGN low / high | lock step_mv, 0.35 / 0.6 / 0.85 V |
-|---|---|---|---|
-| tt, 1.1 V | 1.112, 1.160, 1.197, 1.178 | -18.34 / -18.51 | 4.10 / 0.89 / 5.68 |
-| tt, 1.2 V | 1.114, 1.138, 1.141, 1.111 | +3.77 / +3.59 | 4.96 / 0.16 / 4.80 |
-| tt, 1.3 V | 1.095, 1.123, 1.112, 1.062 | +29.76 / +29.57 | 5.78 / 1.39 / 3.97 |
-| ss, 1.1 V | 1.082, 1.115, 1.133, 1.126 | -19.30 / -19.50 | 4.59 / 0.93 / 5.93 |
-| ss, 1.2 V | 1.102, 1.107, 1.106, 1.092 | +5.94 / +5.72 | 5.52 / 0.26 / 5.00 |
-| ss, 1.3 V | 1.103, 1.102, 1.089, 1.063 | +33.45 / +33.22 | 6.42 / 1.56 / 4.06 |
-| ff, 1.1 V | 1.101, 1.215, 1.222, 1.263 | -17.10 / -17.30 | 3.73 / 0.84 / 5.35 |
-| ff, 1.2 V | 1.150, 1.140, 1.151, 1.136 | +2.17 / +2.03 | 4.55 / 0.08 / 4.56 |
-| ff, 1.3 V | 1.112, 1.162, 1.103, 1.107 | +27.11 / +26.89 | 5.29 / 1.27 / 3.82 |
+| Point | net_ratio, four values | deadzone_gain, four values | q0_fc, SIGN low / high | lock step_mv, 0.35 / 0.6 / 0.85 V |
+|---|---|---|---|---|
+| tt, 1.1 V | 1.685, 0.578, 0.711, 1.557 | 1.139, 1.123, 1.128, 1.140 | +0.82 / +0.63 | 0.267 / 0.028 / 0.192 |
+| tt, 1.2 V | 3.182, -0.928, -0.802, 3.056 | 1.123, 1.131, 1.137, 1.116 | +3.10 / +2.92 | 0.322 / 0.126 / 0.194 |
+| tt, 1.3 V | 4.901, -2.689, -2.567, 4.793 | 1.054, 1.158, 1.174, 1.052 | +5.80 / +5.64 | 0.368 / 0.246 / 0.187 |
+| ss, 1.1 V | 2.258, -0.057, 0.090, 2.113 | 1.106, 1.095, 1.098, 1.105 | +1.73 / +1.51 | 0.388 / 0.074 / 0.275 |
+| ss, 1.2 V | 4.306, -2.100, -1.957, 4.154 | 1.107, 1.099, 1.104, 1.094 | +4.81 / +4.61 | 0.445 / 0.210 / 0.275 |
+| ss, 1.3 V | 6.304, -4.120, -3.980, 6.165 | 1.070, 1.114, 1.127, 1.058 | +7.89 / +7.70 | 0.494 / 0.347 / 0.265 |
+| ff, 1.1 V | 1.406, 0.904, 1.019, 1.298 | 1.168, 1.143, 1.150, 1.167 | +0.36 / +0.20 | 0.191 / 0.006 / 0.152 |
+| ff, 1.2 V | 2.380, -0.083, 0.022, 2.276 | 1.143, 1.154, 1.162, 1.136 | +1.86 / +1.71 | 0.238 / 0.068 / 0.151 |
+| ff, 1.3 V | 4.003, -1.769, -1.663, 3.920 | 1.036, 1.199, 1.219, 1.037 | +4.47 / +4.34 | 0.280 / 0.183 / 0.146 |
 
-deadzone_gain is met at every point, from 1.06 to 1.26: the dead zone is gone. The gains
-sit 6 to 26 % above 1, a cause this issue did not isolate. net_ratio
-misses everywhere (-21.1 to 23.3), because the zero-error cycle nets 2 to 33 fC against
-the 0.36 fC budget. lock_step misses from the 0.35 and 0.85 V starts at every point (worst
-6.42 mV at ss, 1.3 V), and from 0.6 V at 1.3 V (1.27 to 1.56 mV), for the same charge.
-Both misses are listed in `signoff/pending` and are the next issue's work: the dummy node
-is fixed at VDD/2 and the skew term is far over its share.
+lock_step is now met at every point and start, worst 0.49 mV at ss, 1.3 V from 0.35 V.
+deadzone_gain is met everywhere (1.04 to 1.22). net_ratio is met at ff, 1.1 V only: the
+zero-error cycle still nets 0.2 to 7.9 fC, positive at every point and growing by about
+2.5 fC for every 100 mV of supply, against the 0.36 fC budget. The charge budget below
+puts it to the drivers' skew and to a remainder of about the same size.
 
-`make mc-deadzone SAMPLES=40` (seeds 1 to 40, tt, 1.2 V, four cores) ran 40 samples, and
+With the dummy node fixed at VDD/2 (commit 2fbb2fe, `signoff run` pinned to two cores,
+59 min) the same decks gave net_ratio from -21.1 to 23.3, q0_fc from -19.5 to 33.5 fC, and
+lock steps of up to 6.42 mV from the 0.35 and 0.85 V starts, with deadzone_gain 1.06 to
+1.26.
+
+`make mc-deadzone SAMPLES=40` on commit ecaf32c's build (seeds 1 to 40, tt, 1.2 V, 9.7 min
+on eight cores, 63 min of CPU) ran every sample. q0_fc with SIGN low had a mean of 3.04 fC
+and a sigma of 2.11 fC (-1.05 to 7.74), net_ratio a mean of 1.13 and a sigma of 2.55 (-4.26
+to 6.44, one sample with all four values inside the row), and gain_ratio a mean of 1.126
+and a sigma of 0.030 (1.04 to 1.22, all inside). The spread is the random part of the
+budget: 1.17 fC at 3 sigma from Iup - Idn and 1.40 fC from the driver's offset give about
+0.6 fC of sigma together, and the rest of the 2.1 fC is the skew and injection moving with
+the mismatch of the drivers and switches, which the budget does not state apart.
+
+Before the driver, with the fixed dummy node, `make mc-deadzone SAMPLES=40` (seeds 1 to 40, tt, 1.2 V, four cores) ran 40 samples, and
 sample 10 stopped with "Timestep too small" 22.0 us into the run, near the last REF edge,
 which signoff reports as a failed run. Over the other 39, q0_fc had a mean of 3.73 fC and a
 sigma of 2.84 fC (SIGN low), net_ratio a mean of 1.12 and a sigma of 3.17 (-5.4 to 7.6, no
@@ -377,58 +392,79 @@ The zero-error cycle's charge is Q0 = (Iup - Idn) x t_overlap + (C_Su + C_Sd) x
 (`designs/pfd_cp/budget.py`) puts the first three at each point beside the Q0 that the
 dead-zone deck measured, and calls the rest what the three leave out. Iup and Idn come
 from the pump bench at 0.6 V, t_overlap is the study's zero-offset pulse of the drawn chain,
-the dummy node sits at VDD/2, and S and the skew (the mean of both edges of both pairs) come
-from the study. The table is the budget record (doc/pfd_cp-budget.md).
+V_dummy - V_CPOUT is the driver's tracking error at 0.6 V with both halves idle (driver's
+record), and S and the skew (the mean of both edges of both pairs) come from the study. The
+table is the budget record (doc/pfd_cp-budget.md).
 
-From the run above and the study (`make budget`):
+From the signoff run above, the study rerun on the same build (`make overlap JOBS=4`,
+7 min, OVERLAP PASS) and `make follower`:
 
-| Point | Iup - Idn (uA) | Overlap (ps) | Mismatch (fC) | Dummy node (fC) | Skew (ps) | Skew (fC) | Sum (fC) | Q0 measured (fC) | Rest (fC) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 27 C 1.1 V | -0.168 | 1044 | -0.17 | -11.73 | +8.5 | +0.78 | -11.13 | -18.34 | -7.21 |
-| tt 27 C 1.2 V | +0.201 | 871 | +0.18 | +0.00 | +8.3 | +1.33 | +1.51 | +3.77 | +2.27 |
-| tt 27 C 1.3 V | +0.521 | 750 | +0.39 | +11.73 | +8.2 | +2.85 | +14.97 | +29.76 | +14.78 |
-| ss 100 C 1.1 V | +0.010 | 1441 | +0.01 | -11.73 | +15.4 | +1.72 | -9.99 | -19.30 | -9.31 |
-| ss 100 C 1.2 V | +0.313 | 1190 | +0.37 | +0.00 | +13.9 | +2.53 | +2.91 | +5.94 | +3.04 |
-| ss 100 C 1.3 V | +0.571 | 1019 | +0.58 | +11.73 | +13.1 | +4.61 | +16.93 | +33.45 | +16.52 |
-| ff -40 C 1.1 V | -0.413 | 777 | -0.32 | -11.73 | +4.9 | +0.39 | -11.66 | -17.10 | -5.43 |
-| ff -40 C 1.2 V | +0.073 | 652 | +0.05 | +0.00 | +5.1 | +0.75 | +0.80 | +2.17 | +1.38 |
-| ff -40 C 1.3 V | +0.499 | 563 | +0.28 | +11.73 | +5.3 | +1.84 | +13.85 | +27.11 | +13.25 |
+| Point | Iup - Idn (uA) | Overlap (ps) | Mismatch (fC) | Dummy less CPOUT (mV) | Dummy node (fC) | Skew (ps) | Skew (fC) | Sum (fC) | Q0 measured (fC) | Rest (fC) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 27 C 1.1 V | +0.051 | 1044 | +0.05 | -0.114 | -0.03 | +10.3 | +1.23 | +1.25 | +0.82 | -0.43 |
+| tt 27 C 1.2 V | +0.245 | 871 | +0.21 | +0.088 | +0.02 | +8.4 | +1.25 | +1.49 | +3.10 | +1.61 |
+| tt 27 C 1.3 V | +0.422 | 750 | +0.32 | +0.260 | +0.07 | +7.0 | +2.00 | +2.39 | +5.80 | +3.41 |
+| ss 100 C 1.1 V | +0.159 | 1441 | +0.23 | -0.038 | -0.01 | +17.8 | +2.35 | +2.57 | +1.73 | -0.83 |
+| ss 100 C 1.2 V | +0.330 | 1190 | +0.39 | +0.145 | +0.04 | +14.0 | +2.40 | +2.83 | +4.81 | +1.99 |
+| ss 100 C 1.3 V | +0.481 | 1019 | +0.49 | +0.300 | +0.08 | +11.5 | +3.47 | +4.04 | +7.89 | +3.85 |
+| ff -40 C 1.1 V | -0.051 | 777 | -0.04 | -0.196 | -0.05 | +6.2 | +0.70 | +0.61 | +0.36 | -0.25 |
+| ff -40 C 1.2 V | +0.186 | 652 | +0.12 | +0.047 | +0.01 | +5.1 | +0.70 | +0.83 | +1.86 | +1.03 |
+| ff -40 C 1.3 V | +0.407 | 563 | +0.23 | +0.252 | +0.07 | +4.3 | +1.19 | +1.49 | +4.47 | +2.98 |
 
 Budget: 0.365 fC. Rest is Q0 less the three terms: injection, idle current over the period and whatever the terms leave out.
-Random: 40 pump_mc samples give a sigma of 0.482 uA in Iup - Idn, 1.26 fC at 3 sigma over the tt, 1.2 V overlap.
+Random: 40 pump_mc samples give a sigma of 0.446 uA in Iup - Idn, 1.17 fC at 3 sigma over the tt, 1.2 V overlap. The driver's offset of 1.73 mV sigma gives 1.40 fC at 3 sigma through both switch nodes.
 
-The dummy node's offset and the skew explain about half of Q0 at 1.1 and 1.3 V, and the
-rest grows with the same sign, which points at the switch nodes' charge against a dummy
-node off CPOUT, beyond the linear C_S x (V_dummy - V_CPOUT). The skew term here takes the
-mean of both edges of both pairs (5 to 15 ps), while the worse edge alone is 29 to 71 ps.
-Injection and idle current were not measured apart. The mismatch term is at most 0.6 fC,
-which a tracking dummy node and matched drive edges would leave as the largest
-systematic term.
+The tracking driver has taken the dummy-node term from 12 fC to under 0.1 fC. What is left
+is positive almost everywhere and grows with the supply: the skew term (0.7 to 3.5 fC, with
+S from 0.11 to 0.30 fC/ps and a mean skew of 4 to 18 ps) and a remainder of -0.8 to
++3.9 fC that follows the supply the same way (about -0.5 fC at 1.1 V, +1 to +2 fC at 1.2 V,
++3 to +4 fC at 1.3 V). The remainder is charge injection and feedthrough of the switches,
+which is not separated here; making the switch pfets as wide as the nfets moved Q0 by only
+0.18 fC (attempt 12). The mismatch term is 0.05 to 0.49 fC, itself over the whole budget at
+four points. The random terms at 3 sigma are 1.17 fC from Iup - Idn and 1.40 fC from the
+driver's offset, each more than three times the budget. Meeting the literal dead-zone row
+would take the drivers' skew under a picosecond, the injection remainder cancelled to a
+tenth of a femtocoulomb, and some ten times the matched area, so the row stays listed.
 
+A matching loop (architecture, section Charge pump) was designed in an exploration deck
+outside the project, on this block with the 0.5 um cascode: a replica of one fifth of the
+pump at the CPOUT voltage, an nfet-input folded amplifier relied on from 0.6 V (its tail
+edge 0.39 to 0.46 V at the nine points), a DN sink of a fixed 41 uA and a trimmed part
+steered from a 20 uA tail, and a resistive pull of the trim to its midpoint. In DC it held
+Iup - Idn at 0.6 V within 0.023 uA at every point, the mismatch over 0.35 to 0.85 V under
+0.5 %, the trim within 0.8 uA of nominal below its band, and recovery at 41 uA from VDD, with
+66 to 75 degrees of phase margin. In the pump bench, whose CPOUT steps 50 mV every 100 ns,
+the loop lags: it settles in about 1 us, and the bench read +0.45 to +0.61 uA at 0.6 V and
+up to 4.9 % of mismatch at 0.40 V, worse than the plain pump with the 1.0 um cascode
+(2.05 %). Since its gain against Q0 would be at most the 0.5 fC of the mismatch term
+against 4 to 8 fC of skew and injection, and it would cost the mismatch row its margin, it
+is not drawn. That leaves DR13 guarded by the recovery row alone.
 
 ## Pump rows on the schematic
 
-The same two-core run held the pump rows to the schematic, with the drivers in place.
+The same run held the pump rows to the schematic, with the 1.0 um UP cascode and the
+dummy-node driver in place.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| icp | 45 to 55 uA | 50.59 uA | ss, 1.3 V | 49.60 to 50.59 |
-| mismatch | at most 5 % | 4.42 % | ff, 1.1 V | 2.03 to 4.42 |
-| mismatch_mc | -6 to 6 %, mean +/- 3 sigma of 40 | 3.27 % | tt | -2.51 to 3.27 |
-| line | at most 3 % | 2.99 % | ff | 0.55 to 2.99 |
-| recovery | at least 25 uA | 50.20 uA | tt, 1.1 V | 50.20 to 51.88 |
+| icp | 45 to 55 uA | 50.45 uA | ss, 1.3 V | 49.95 to 50.45 |
+| mismatch | at most 5 % | 2.05 % | tt, 1.3 V | 1.58 to 2.05 |
+| mismatch_mc | -6 to 6 %, mean +/- 3 sigma of 40 | 2.97 % | tt | -2.38 to 2.97 |
+| line | at most 3 % | 1.23 % | ff | 0.30 to 1.23 |
+| recovery | at least 25 uA | 49.52 uA | tt, 1.2 V | 49.52 to 50.26 |
 
-All five are met, the mismatch and line rows with little margin, as at commit 260b97d.
-The mismatch is the UP current falling at 0.85 V and 1.1 V, where the operating-point
-check shows no slack left. The line row is the UP current at ff: its mirror moves with the
-supply through the cascode bias, whose diodes sit at VDD. mismatch_mc moved from 2.98 to
-3.27 % with trtol=1 in the options.
+The margin for extraction that the charge-budget issue asked for is met on the schematic:
+mismatch at most 3.5 % and line at most 2 % at every corner and supply. Before the longer
+cascode (commit c5847a6) the two rows read 4.42 % and 2.99 %, both at ff, where the UP
+mirror's drain followed CPOUT and the supply through a cascode of gain 12. The line row
+also gained from the driver: with the dummy node tracking CPOUT the idle half of the pump
+sees the same drain voltages as the steered half, and a sweep of the pump with the old
+divider and the new cascode read 1.60 % at ff.
 
-The full pump bench at the crossing ss, -40 C, 1.1 V (ngspice on the same netlist, not a
-signoff run) gave icp of 48.43 and 49.92 uA and a mismatch of 5.92 %, which misses the
-row. UP falls from 49.93 uA at 0.35 V to 47.20 uA at 0.85 V, and the dummy node sat at
-0.38 V with UP held and 0.72 V with DN held. The miss is listed under the crossings in
-`signoff/pending`.
+The full pump bench at the crossing ss, -40 C, 1.1 V (ngspice on the run deck of the ss,
+1.1 V point with the ss models at -40 C, not a signoff run) gave icp of 49.35 and 49.94 uA
+and a mismatch of 2.52 %, where it gave 5.92 % before. The crossing study itself is still
+to be made and stays listed.
 
 ## Attempts
 
@@ -444,6 +480,10 @@ row. UP falls from 49.93 uA at 0.35 V to 47.20 uA at 0.85 V, and the dummy node 
 | 8 | Reset chain of 12 inverters, ngspice's default trtol | deadzone_gain 0.89 to 1.16 at tt, 1.2 V, 1.04 to 1.07 at ss, 1.1 V, 1.02 to 1.07 at ff, 1.3 V; q0_fc 3.5, -19.9, 27.5 | `signoff sim` at those points | gain met there; net_ratio missed |
 | 9 | Chain of 10 from the study, default trtol | deadzone_gain 0.58 to 1.48, a miss at ss, 1.2 V, the 1.2 V points scattered; lock_step worst 6.42 mV | `signoff run signoff/pfd_cp.toml`, 8 cores, 22 min | gain missed |
 | 10 | trtol=1 in [spice] | deadzone_gain 1.06 to 1.26 at every point; net_ratio -21.1 to 23.3; lock_step worst 6.42 mV | `signoff run signoff/pfd_cp.toml`, 2 cores, 59 min | gain met; net_ratio and lock_step missed (attempt 1 of each) |
+| 11 | A tracking follower in place of the divider (nfet and pfet pairs of L = 1 um, hand sizes), the 0.5 um cascode | q0_fc 0.80 / 3.47 / 6.47 fC at tt, 1.1 / 1.2 / 1.3 V, 1.92 / 5.39 / 8.74 at ss, 0.21 / 2.10 / 5.04 at ff; net_ratio met at ff, 1.1 V only; lock_step worst 0.54 mV (ss, 1.3 V) | the block's deadzone and lock decks from `signoff sim` run folders, ngspice by hand on that netlist | lock_step met (attempt 2); net_ratio missed (attempt 2) |
+| 12 | As 11, with the switch pfets as wide as the nfets (9 um), so that the channel charges of a pair cancel | q0_fc 3.22 against 3.40 fC at tt, 1.2 V; gains 1.09 to 1.15 | the tt, 1.2 V dead-zone deck by hand | net_ratio missed (attempt 3); not adopted, since it would change the drivers' load and the overlap study for 0.2 fC |
+| 13 | Pump margin: pfet cascode gain 12, 20 and 30 (0.5, 0.75 and 1.0 um), with the pfet shift at 20.5, 12.5 and 7.5 mV | gain 20: line 2.05 % at ff, a miss of the 2 % aim; gain 30 with the old shift: opcheck failed, -6.7 mV on the UP cascodes at ss, 1.1 V; gain 30, shift 7.5 mV: mismatch 2.15 %, line 1.60 %, crossing 2.71 %, least slack 1.4 mV | `signoff sim` pump and line at each point, `make opcheck`, the crossing deck by hand, in a separate build with the divider | margin met with gain 30 and 7.5 mV |
+| 14 | The sized driver (pairs of L = 2 um, tails under 80 mV of Vdsat) with the 1.0 um cascode (commit ecaf32c) | as in the two tables above: net_ratio -4.12 to 6.30, lock_step worst 0.49 mV, mismatch 2.05 %, line 1.23 %, crossing 2.52 %; opcheck least slack 1.4 mV | `signoff run signoff/pfd_cp.toml`; `make opcheck` | lock_step, mismatch, line met; net_ratio missed at eight points |
 
 ## Run times
 

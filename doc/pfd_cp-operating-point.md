@@ -2,7 +2,7 @@
 
 Operating-point check of build/pfd_cp/assumptions.json on build/spice/pfd_cp.spice.
 
-Points: tt 27 C, ss 100 C, ff -40 C, each at 1.1, 1.2, 1.3 V, in states up, dn. Only the transistor section of each corner is applied. Resistor and capacitor corners are not.
+Points: tt 27 C, ss 100 C, ff -40 C, each at 1.1, 1.2, 1.3 V, in states up, dn, idle. Only the transistor section of each corner is applied. Resistor and capacitor corners are not.
 
 Crossing: ss -40 C 1.1 V, printed and not gating.
 
@@ -10,62 +10,189 @@ Crossing: ss -40 C 1.1 V, printed and not gating.
 
 | Device | Path | Role | Margin | \|Vds\| | Vdsat | \|Vds\| - Vdsat | Slack | Point | State | CPOUT | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| UP source 1 | xpump.xmu1 | source | 10.0 mV | 95.7 mV | 83.8 mV | 11.9 mV | 1.9 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 2 | xpump.xmu2 | source | 10.0 mV | 95.7 mV | 83.8 mV | 11.9 mV | 1.9 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 3 | xpump.xmu3 | source | 10.0 mV | 95.7 mV | 83.8 mV | 11.9 mV | 1.9 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 4 | xpump.xmu4 | source | 10.0 mV | 95.7 mV | 83.8 mV | 11.9 mV | 1.9 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 5 | xpump.xmu5 | source | 10.0 mV | 95.7 mV | 83.8 mV | 11.9 mV | 1.9 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP cascode 1 | xpump.xcu1 | cascode | 10.0 mV | 115.3 mV | 104.6 mV | 10.7 mV | 0.7 mV | ss 100 C 1.1 V | up | 0.850 V | pass |
-| UP cascode 2 | xpump.xcu2 | cascode | 10.0 mV | 115.3 mV | 104.6 mV | 10.7 mV | 0.7 mV | ss 100 C 1.1 V | up | 0.850 V | pass |
-| UP cascode 3 | xpump.xcu3 | cascode | 10.0 mV | 115.3 mV | 104.6 mV | 10.7 mV | 0.7 mV | ss 100 C 1.1 V | up | 0.850 V | pass |
-| UP cascode 4 | xpump.xcu4 | cascode | 10.0 mV | 115.3 mV | 104.6 mV | 10.7 mV | 0.7 mV | ss 100 C 1.1 V | up | 0.850 V | pass |
-| UP cascode 5 | xpump.xcu5 | cascode | 10.0 mV | 115.3 mV | 104.6 mV | 10.7 mV | 0.7 mV | ss 100 C 1.1 V | up | 0.850 V | pass |
-| DN sink 1 | xpump.xmd1 | source | 10.0 mV | 133.4 mV | 106.0 mV | 27.4 mV | 17.4 mV | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 2 | xpump.xmd2 | source | 10.0 mV | 133.4 mV | 106.0 mV | 27.4 mV | 17.4 mV | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 3 | xpump.xmd3 | source | 10.0 mV | 133.4 mV | 106.0 mV | 27.4 mV | 17.4 mV | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 4 | xpump.xmd4 | source | 10.0 mV | 133.4 mV | 106.0 mV | 27.4 mV | 17.4 mV | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 5 | xpump.xmd5 | source | 10.0 mV | 133.4 mV | 106.0 mV | 27.4 mV | 17.4 mV | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN cascode 1 | xpump.xcd1 | cascode | 10.0 mV | 116.9 mV | 96.0 mV | 20.9 mV | 10.9 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
-| DN cascode 2 | xpump.xcd2 | cascode | 10.0 mV | 116.9 mV | 96.0 mV | 20.9 mV | 10.9 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
-| DN cascode 3 | xpump.xcd3 | cascode | 10.0 mV | 116.9 mV | 96.0 mV | 20.9 mV | 10.9 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
-| DN cascode 4 | xpump.xcd4 | cascode | 10.0 mV | 116.9 mV | 96.0 mV | 20.9 mV | 10.9 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
-| DN cascode 5 | xpump.xcd5 | cascode | 10.0 mV | 116.9 mV | 96.0 mV | 20.9 mV | 10.9 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
-| IREF diode | xbias.xmi | source | 10.0 mV | 137.6 mV | 106.0 mV | 31.6 mV | 21.6 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
-| IREF cascode | xbias.xci | cascode | 10.0 mV | 316.7 mV | 92.0 mV | 224.8 mV | 214.8 mV | ss 100 C 1.3 V | up | 0.350 V | pass |
-| 10 uA branch | xbias.xmb | source | 10.0 mV | 137.1 mV | 106.0 mV | 31.1 mV | 21.1 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
-| 10 uA branch cascode | xbias.xcb | cascode | 10.0 mV | 412.9 mV | 91.0 mV | 321.9 mV | 311.9 mV | ss 100 C 1.1 V | up | 0.350 V | pass |
-| pfet diode | xbias.xmp | source | 10.0 mV | 112.3 mV | 83.8 mV | 28.5 mV | 18.5 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
-| pfet diode cascode | xbias.xcp | cascode | 10.0 mV | 326.1 mV | 94.9 mV | 231.2 mV | 221.2 mV | ss 100 C 1.3 V | up | 0.350 V | pass |
+| UP source 1 | xpump.xmu1 | source | 10.0 mV | 95.9 mV | 84.5 mV | 11.4 mV | 1.4 mV | ff -40 C 1.1 V | dn | 0.850 V | pass |
+| UP source 2 | xpump.xmu2 | source | 10.0 mV | 95.9 mV | 84.5 mV | 11.4 mV | 1.4 mV | ff -40 C 1.1 V | dn | 0.850 V | pass |
+| UP source 3 | xpump.xmu3 | source | 10.0 mV | 95.9 mV | 84.5 mV | 11.4 mV | 1.4 mV | ff -40 C 1.1 V | dn | 0.850 V | pass |
+| UP source 4 | xpump.xmu4 | source | 10.0 mV | 95.9 mV | 84.5 mV | 11.4 mV | 1.4 mV | ff -40 C 1.1 V | dn | 0.850 V | pass |
+| UP source 5 | xpump.xmu5 | source | 10.0 mV | 95.9 mV | 84.5 mV | 11.4 mV | 1.4 mV | ff -40 C 1.1 V | dn | 0.850 V | pass |
+| UP cascode 1 | xpump.xcu1 | cascode | 10.0 mV | 118.7 mV | 100.4 mV | 18.4 mV | 8.4 mV | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP cascode 2 | xpump.xcu2 | cascode | 10.0 mV | 118.7 mV | 100.4 mV | 18.4 mV | 8.4 mV | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP cascode 3 | xpump.xcu3 | cascode | 10.0 mV | 118.7 mV | 100.4 mV | 18.4 mV | 8.4 mV | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP cascode 4 | xpump.xcu4 | cascode | 10.0 mV | 118.7 mV | 100.4 mV | 18.4 mV | 8.4 mV | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP cascode 5 | xpump.xcu5 | cascode | 10.0 mV | 118.7 mV | 100.4 mV | 18.4 mV | 8.4 mV | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| DN sink 1 | xpump.xmd1 | source | 10.0 mV | 139.0 mV | 105.8 mV | 33.2 mV | 23.2 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 2 | xpump.xmd2 | source | 10.0 mV | 139.0 mV | 105.8 mV | 33.2 mV | 23.2 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 3 | xpump.xmd3 | source | 10.0 mV | 139.0 mV | 105.8 mV | 33.2 mV | 23.2 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 4 | xpump.xmd4 | source | 10.0 mV | 139.0 mV | 105.8 mV | 33.2 mV | 23.2 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 5 | xpump.xmd5 | source | 10.0 mV | 139.0 mV | 105.8 mV | 33.2 mV | 23.2 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN cascode 1 | xpump.xcd1 | cascode | 10.0 mV | 115.8 mV | 96.0 mV | 19.8 mV | 9.8 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
+| DN cascode 2 | xpump.xcd2 | cascode | 10.0 mV | 115.8 mV | 96.0 mV | 19.8 mV | 9.8 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
+| DN cascode 3 | xpump.xcd3 | cascode | 10.0 mV | 115.8 mV | 96.0 mV | 19.8 mV | 9.8 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
+| DN cascode 4 | xpump.xcd4 | cascode | 10.0 mV | 115.8 mV | 96.0 mV | 19.8 mV | 9.8 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
+| DN cascode 5 | xpump.xcd5 | cascode | 10.0 mV | 115.8 mV | 96.0 mV | 19.8 mV | 9.8 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
+| IREF diode | xbias.xmi | source | 10.0 mV | 143.3 mV | 105.8 mV | 37.5 mV | 27.5 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| IREF cascode | xbias.xci | cascode | 10.0 mV | 315.6 mV | 92.0 mV | 223.6 mV | 213.6 mV | ss 100 C 1.3 V | up | 0.350 V | pass |
+| 10 uA branch | xbias.xmb | source | 10.0 mV | 142.7 mV | 105.8 mV | 36.9 mV | 26.9 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| 10 uA branch cascode | xbias.xcb | cascode | 10.0 mV | 403.1 mV | 91.1 mV | 312.1 mV | 302.1 mV | ss 100 C 1.1 V | up | 0.350 V | pass |
+| pfet diode | xbias.xmp | source | 10.0 mV | 102.3 mV | 84.5 mV | 17.8 mV | 7.8 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| pfet diode cascode | xbias.xcp | cascode | 10.0 mV | 339.0 mV | 95.2 mV | 243.8 mV | 233.8 mV | ss 100 C 1.3 V | up | 0.350 V | pass |
+| driver fold 1 | xpump.xfol.xf1 | source | 10.0 mV | 103.2 mV | 84.5 mV | 18.7 mV | 8.7 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| driver fold 2 | xpump.xfol.xf2 | source | 10.0 mV | 102.9 mV | 84.5 mV | 18.4 mV | 8.4 mV | ff -40 C 1.1 V | dn | 0.350 V | pass |
+| driver pfet cascode 1 | xpump.xfol.xc1 | cascode | 10.0 mV | 398.1 mV | 89.3 mV | 308.8 mV | 298.8 mV | ss 100 C 1.1 V | up | 0.350 V | pass |
+| driver pfet cascode 2 | xpump.xfol.xc2 | cascode | 10.0 mV | 273.5 mV | 90.2 mV | 183.3 mV | 173.3 mV | ss 100 C 1.3 V | dn | 0.350 V | pass |
+| driver nfet cascode 1 | xpump.xfol.xk1 | cascode | 10.0 mV | 288.5 mV | 84.6 mV | 204.0 mV | 194.0 mV | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| driver nfet cascode 2 | xpump.xfol.xk2 | cascode | 10.0 mV | 184.5 mV | 85.8 mV | 98.8 mV | 88.8 mV | ss 100 C 1.1 V | up | 0.850 V | pass |
+| driver sink 1 | xpump.xfol.xs1 | source | 10.0 mV | 136.9 mV | 117.0 mV | 20.0 mV | 10.0 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| driver sink 2 | xpump.xfol.xs2 | source | 10.0 mV | 134.4 mV | 117.0 mV | 17.5 mV | 7.5 mV | ff -40 C 1.1 V | up | 0.350 V | pass |
+| driver output sink | xpump.xfol.xms | source | 10.0 mV | 349.3 mV | 121.2 mV | 228.1 mV | 218.1 mV | ss 100 C 1.1 V | up | 0.350 V | pass |
 
 ### Branches: |Id| furthest from nominal over every point, state and CPOUT step
 
 | Branch | Path | Nominal | Tolerance | \|Id\| | Error | Point | State | CPOUT | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| UP source 1 | xpump.xmu1 | 10.00 uA | 10.0 % | 9.59 uA | -4.06 % | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 2 | xpump.xmu2 | 10.00 uA | 10.0 % | 9.59 uA | -4.06 % | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 3 | xpump.xmu3 | 10.00 uA | 10.0 % | 9.59 uA | -4.06 % | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 4 | xpump.xmu4 | 10.00 uA | 10.0 % | 9.59 uA | -4.06 % | ff -40 C 1.1 V | up | 0.850 V | pass |
-| UP source 5 | xpump.xmu5 | 10.00 uA | 10.0 % | 9.59 uA | -4.06 % | ff -40 C 1.1 V | up | 0.850 V | pass |
-| DN sink 1 | xpump.xmd1 | 10.00 uA | 10.0 % | 9.96 uA | -0.37 % | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 2 | xpump.xmd2 | 10.00 uA | 10.0 % | 9.96 uA | -0.37 % | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 3 | xpump.xmd3 | 10.00 uA | 10.0 % | 9.96 uA | -0.37 % | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 4 | xpump.xmd4 | 10.00 uA | 10.0 % | 9.96 uA | -0.37 % | ff -40 C 1.1 V | dn | 0.350 V | pass |
-| DN sink 5 | xpump.xmd5 | 10.00 uA | 10.0 % | 9.96 uA | -0.37 % | ff -40 C 1.1 V | dn | 0.350 V | pass |
+| UP source 1 | xpump.xmu1 | 10.00 uA | 10.0 % | 9.81 uA | -1.86 % | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP source 2 | xpump.xmu2 | 10.00 uA | 10.0 % | 9.81 uA | -1.86 % | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP source 3 | xpump.xmu3 | 10.00 uA | 10.0 % | 9.81 uA | -1.86 % | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP source 4 | xpump.xmu4 | 10.00 uA | 10.0 % | 9.81 uA | -1.86 % | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| UP source 5 | xpump.xmu5 | 10.00 uA | 10.0 % | 9.81 uA | -1.86 % | ss 100 C 1.1 V | dn | 0.850 V | pass |
+| DN sink 1 | xpump.xmd1 | 10.00 uA | 10.0 % | 9.97 uA | -0.32 % | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 2 | xpump.xmd2 | 10.00 uA | 10.0 % | 9.97 uA | -0.32 % | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 3 | xpump.xmd3 | 10.00 uA | 10.0 % | 9.97 uA | -0.32 % | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 4 | xpump.xmd4 | 10.00 uA | 10.0 % | 9.97 uA | -0.32 % | ff -40 C 1.1 V | up | 0.350 V | pass |
+| DN sink 5 | xpump.xmd5 | 10.00 uA | 10.0 % | 9.97 uA | -0.32 % | ff -40 C 1.1 V | up | 0.350 V | pass |
 | 10 uA branch | xbias.xmb | 10.00 uA | 10.0 % | 10.01 uA | +0.14 % | ff -40 C 1.3 V | up | 0.350 V | pass |
 | pfet diode | xbias.xmp | 10.00 uA | 10.0 % | 10.01 uA | +0.14 % | ff -40 C 1.3 V | up | 0.350 V | pass |
-| pfet cascode bias | xbias.xpb | 10.00 uA | 25.0 % | 10.61 uA | +6.13 % | ff -40 C 1.3 V | up | 0.350 V | pass |
-| nfet cascode bias | xbias.xnb | 10.00 uA | 25.0 % | 9.00 uA | -9.98 % | ss 100 C 1.1 V | up | 0.350 V | pass |
+| pfet cascode bias | xbias.xpb | 10.00 uA | 25.0 % | 10.58 uA | +5.76 % | ff -40 C 1.3 V | up | 0.350 V | pass |
+| nfet cascode bias | xbias.xnb | 10.00 uA | 25.0 % | 9.55 uA | -4.47 % | ss 100 C 1.1 V | up | 0.350 V | pass |
+| driver fold 1 | xpump.xfol.xf1 | 3.00 uA | 25.0 % | 3.13 uA | +4.33 % | ff -40 C 1.3 V | dn | 0.850 V | pass |
+| driver fold 2 | xpump.xfol.xf2 | 3.00 uA | 25.0 % | 3.12 uA | +4.16 % | ff -40 C 1.3 V | up | 0.850 V | pass |
 
 ### Rails: the node furthest beyond VSS and VDD over every point, state and CPOUT step, at most 100.0 mV
 
 | Rail | Node | Voltage | Beyond | Point | State | CPOUT | Result |
 |---|---|---|---|---|---|---|---|
-| VSS | xpump.xrb.x0.rb | 0.020 V | -19.7 mV | ss 100 C 1.1 V | up | 0.350 V | pass |
-| VDD | xpump.xu | 1.004 V | -95.7 mV | ff -40 C 1.1 V | up | 0.850 V | pass |
+| VSS | xpump.xfol.net4 | 0.000 V | -0.1 mV | ff -40 C 1.1 V | up | 0.250 V | pass |
+| VDD | xpump.xfol.net3 | 1.100 V | -0.0 mV | ff -40 C 1.1 V | dn | 0.950 V | pass |
 
-No amplifier is listed.
+### Amplifier band edges: each tail's saturation over its input sweep, shown, and the stage's, where any tail is saturated, against the relied-on range and its guard
 
-Least slack: UP cascode 1 (xpump.xcu1), 0.7 mV over its margin at ss 100 C 1.1 V, state up, CPOUT 0.850 V.
+| Amplifier | Point | State | Tail | Edges | Keep-out | Result |
+|---|---|---|---|---|---|---|
+| dummy-node driver | tt 27 C 1.1 V | up | xpump.xfol.xtn | on 0.465-0.470 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.1 V | up | xpump.xfol.xtp | off 0.620-0.625 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.1 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.1 V | dn | xpump.xfol.xtn | on 0.465-0.470 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.1 V | dn | xpump.xfol.xtp | off 0.620-0.625 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.1 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.1 V | idle | xpump.xfol.xtn | on 0.465-0.470 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.1 V | idle | xpump.xfol.xtp | off 0.620-0.625 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.1 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.2 V | up | xpump.xfol.xtn | on 0.460-0.465 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.2 V | up | xpump.xfol.xtp | off 0.720-0.725 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.2 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.2 V | dn | xpump.xfol.xtn | on 0.460-0.465 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.2 V | dn | xpump.xfol.xtp | off 0.720-0.725 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.2 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.2 V | idle | xpump.xfol.xtn | on 0.460-0.465 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.2 V | idle | xpump.xfol.xtp | off 0.720-0.725 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.2 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.3 V | up | xpump.xfol.xtn | on 0.460-0.465 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.3 V | up | xpump.xfol.xtp | off 0.820-0.825 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.3 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.3 V | dn | xpump.xfol.xtn | on 0.460-0.465 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.3 V | dn | xpump.xfol.xtp | off 0.820-0.825 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.3 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | tt 27 C 1.3 V | idle | xpump.xfol.xtn | on 0.460-0.465 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.3 V | idle | xpump.xfol.xtp | off 0.820-0.825 V | 0.300-0.900 V | shown |
+| dummy-node driver | tt 27 C 1.3 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.1 V | up | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.1 V | up | xpump.xfol.xtp | off 0.670-0.675 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.1 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.1 V | dn | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.1 V | dn | xpump.xfol.xtp | off 0.665-0.670 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.1 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.1 V | idle | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.1 V | idle | xpump.xfol.xtp | off 0.665-0.670 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.1 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.2 V | up | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.2 V | up | xpump.xfol.xtp | off 0.770-0.775 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.2 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.2 V | dn | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.2 V | dn | xpump.xfol.xtp | off 0.770-0.775 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.2 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.2 V | idle | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.2 V | idle | xpump.xfol.xtp | off 0.770-0.775 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.2 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.3 V | up | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.3 V | up | xpump.xfol.xtp | off 0.870-0.875 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.3 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.3 V | dn | xpump.xfol.xtn | on 0.440-0.445 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.3 V | dn | xpump.xfol.xtp | off 0.870-0.875 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.3 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ss 100 C 1.3 V | idle | xpump.xfol.xtn | on 0.445-0.450 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.3 V | idle | xpump.xfol.xtp | off 0.870-0.875 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss 100 C 1.3 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.1 V | up | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.1 V | up | xpump.xfol.xtp | off 0.575-0.580 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.1 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.1 V | dn | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.1 V | dn | xpump.xfol.xtp | off 0.575-0.580 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.1 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.1 V | idle | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.1 V | idle | xpump.xfol.xtp | off 0.575-0.580 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.1 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.2 V | up | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.2 V | up | xpump.xfol.xtp | off 0.675-0.680 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.2 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.2 V | dn | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.2 V | dn | xpump.xfol.xtp | off 0.675-0.680 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.2 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.2 V | idle | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.2 V | idle | xpump.xfol.xtp | off 0.675-0.680 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.2 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.3 V | up | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.3 V | up | xpump.xfol.xtp | off 0.775-0.780 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.3 V | up | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.3 V | dn | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.3 V | dn | xpump.xfol.xtp | off 0.775-0.780 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.3 V | dn | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+| dummy-node driver | ff -40 C 1.3 V | idle | xpump.xfol.xtn | on 0.480-0.485 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.3 V | idle | xpump.xfol.xtp | off 0.775-0.780 V | 0.300-0.900 V | shown |
+| dummy-node driver | ff -40 C 1.3 V | idle | any tail | none, a tail saturated throughout | 0.300-0.900 V | pass |
+
+### Trackers: V(node) - V(CPOUT) at each CPOUT step, the worst inside the relied-on range against the limit and the worst outside it, shown
+
+| Tracker | Node | Point | State | Relied | Limit | Worst inside | Inside at | Worst outside | Outside at | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dummy node | xpump.dummy | tt 27 C 1.1 V | up | 0.350-0.850 V | 18.6 mV | -0.6 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.1 V | dn | 0.350-0.850 V | 18.6 mV | +0.3 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.1 V | idle | 0.350-0.850 V | 18.6 mV | -0.3 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.2 V | up | 0.350-0.850 V | 18.6 mV | -0.1 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.2 V | dn | 0.350-0.850 V | 18.6 mV | +0.7 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.2 V | idle | 0.350-0.850 V | 18.6 mV | +0.2 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.3 V | up | 0.350-0.850 V | 18.6 mV | +0.3 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.3 V | dn | 0.350-0.850 V | 18.6 mV | +1.1 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | tt 27 C 1.3 V | idle | 0.350-0.850 V | 18.6 mV | +0.6 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.1 V | up | 0.350-0.850 V | 18.6 mV | -0.3 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.1 V | dn | 0.350-0.850 V | 18.6 mV | +0.4 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.1 V | idle | 0.350-0.850 V | 18.6 mV | -0.1 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.2 V | up | 0.350-0.850 V | 18.6 mV | +0.0 mV | 0.400 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.2 V | dn | 0.350-0.850 V | 18.6 mV | +0.7 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.2 V | idle | 0.350-0.850 V | 18.6 mV | +0.2 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.3 V | up | 0.350-0.850 V | 18.6 mV | +0.3 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.3 V | dn | 0.350-0.850 V | 18.6 mV | +0.9 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ss 100 C 1.3 V | idle | 0.350-0.850 V | 18.6 mV | +0.5 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.1 V | up | 0.350-0.850 V | 18.6 mV | -1.2 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.1 V | dn | 0.350-0.850 V | 18.6 mV | +0.2 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.1 V | idle | 0.350-0.850 V | 18.6 mV | -0.7 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.2 V | up | 0.350-0.850 V | 18.6 mV | -0.3 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.2 V | dn | 0.350-0.850 V | 18.6 mV | +0.9 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.2 V | idle | 0.350-0.850 V | 18.6 mV | +0.1 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.3 V | up | 0.350-0.850 V | 18.6 mV | +0.4 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.3 V | dn | 0.350-0.850 V | 18.6 mV | +1.5 mV | 0.350 V | none |  | pass |
+| dummy node | xpump.dummy | ff -40 C 1.3 V | idle | 0.350-0.850 V | 18.6 mV | +0.8 mV | 0.350 V | none |  | pass |
+
+Least slack: UP source 1 (xpump.xmu1), 1.4 mV over its margin at ff -40 C 1.1 V, state dn, CPOUT 0.850 V.
 
 Crossing ss -40 C 1.1 V (not gating)
 
@@ -73,57 +200,90 @@ Crossing ss -40 C 1.1 V (not gating)
 
 | Device | Path | Role | Margin | \|Vds\| | Vdsat | \|Vds\| - Vdsat | Slack | Point | State | CPOUT | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| UP source 1 | xpump.xmu1 | source | 10.0 mV | 86.6 mV | 74.5 mV | 12.1 mV | 2.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 2 | xpump.xmu2 | source | 10.0 mV | 86.6 mV | 74.5 mV | 12.1 mV | 2.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 3 | xpump.xmu3 | source | 10.0 mV | 86.6 mV | 74.5 mV | 12.1 mV | 2.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 4 | xpump.xmu4 | source | 10.0 mV | 86.6 mV | 74.5 mV | 12.1 mV | 2.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 5 | xpump.xmu5 | source | 10.0 mV | 86.6 mV | 74.5 mV | 12.1 mV | 2.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP cascode 1 | xpump.xcu1 | cascode | 10.0 mV | 148.7 mV | 63.5 mV | 85.1 mV | 75.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP cascode 2 | xpump.xcu2 | cascode | 10.0 mV | 148.7 mV | 63.5 mV | 85.1 mV | 75.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP cascode 3 | xpump.xcu3 | cascode | 10.0 mV | 148.7 mV | 63.5 mV | 85.1 mV | 75.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP cascode 4 | xpump.xcu4 | cascode | 10.0 mV | 148.7 mV | 63.5 mV | 85.1 mV | 75.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP cascode 5 | xpump.xcu5 | cascode | 10.0 mV | 148.7 mV | 63.5 mV | 85.1 mV | 75.1 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
-| DN sink 1 | xpump.xmd1 | source | 10.0 mV | 154.7 mV | 105.8 mV | 48.9 mV | 38.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 2 | xpump.xmd2 | source | 10.0 mV | 154.7 mV | 105.8 mV | 48.9 mV | 38.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 3 | xpump.xmd3 | source | 10.0 mV | 154.7 mV | 105.8 mV | 48.9 mV | 38.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 4 | xpump.xmd4 | source | 10.0 mV | 154.7 mV | 105.8 mV | 48.9 mV | 38.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 5 | xpump.xmd5 | source | 10.0 mV | 154.7 mV | 105.8 mV | 48.9 mV | 38.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN cascode 1 | xpump.xcd1 | cascode | 10.0 mV | 180.6 mV | 58.6 mV | 121.9 mV | 111.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN cascode 2 | xpump.xcd2 | cascode | 10.0 mV | 180.6 mV | 58.6 mV | 121.9 mV | 111.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN cascode 3 | xpump.xcd3 | cascode | 10.0 mV | 180.6 mV | 58.6 mV | 121.9 mV | 111.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN cascode 4 | xpump.xcd4 | cascode | 10.0 mV | 180.6 mV | 58.6 mV | 121.9 mV | 111.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN cascode 5 | xpump.xcd5 | cascode | 10.0 mV | 180.6 mV | 58.6 mV | 121.9 mV | 111.9 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| IREF diode | xbias.xmi | source | 10.0 mV | 159.8 mV | 105.8 mV | 54.0 mV | 44.0 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
-| IREF cascode | xbias.xci | cascode | 10.0 mV | 449.9 mV | 56.3 mV | 393.5 mV | 383.5 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
-| 10 uA branch | xbias.xmb | source | 10.0 mV | 155.7 mV | 105.8 mV | 49.9 mV | 39.9 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
-| 10 uA branch cascode | xbias.xcb | cascode | 10.0 mV | 221.1 mV | 58.2 mV | 162.9 mV | 152.9 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
-| pfet diode | xbias.xmp | source | 10.0 mV | 107.9 mV | 74.5 mV | 33.4 mV | 23.4 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
-| pfet diode cascode | xbias.xcp | cascode | 10.0 mV | 614.5 mV | 54.2 mV | 560.3 mV | 550.3 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| UP source 1 | xpump.xmu1 | source | 10.0 mV | 88.3 mV | 75.3 mV | 13.0 mV | 3.0 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 2 | xpump.xmu2 | source | 10.0 mV | 88.3 mV | 75.3 mV | 13.0 mV | 3.0 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 3 | xpump.xmu3 | source | 10.0 mV | 88.3 mV | 75.3 mV | 13.0 mV | 3.0 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 4 | xpump.xmu4 | source | 10.0 mV | 88.3 mV | 75.3 mV | 13.0 mV | 3.0 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 5 | xpump.xmu5 | source | 10.0 mV | 88.3 mV | 75.3 mV | 13.0 mV | 3.0 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP cascode 1 | xpump.xcu1 | cascode | 10.0 mV | 146.7 mV | 66.8 mV | 79.9 mV | 69.9 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP cascode 2 | xpump.xcu2 | cascode | 10.0 mV | 146.7 mV | 66.8 mV | 79.9 mV | 69.9 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP cascode 3 | xpump.xcu3 | cascode | 10.0 mV | 146.7 mV | 66.8 mV | 79.9 mV | 69.9 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP cascode 4 | xpump.xcu4 | cascode | 10.0 mV | 146.7 mV | 66.8 mV | 79.9 mV | 69.9 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP cascode 5 | xpump.xcu5 | cascode | 10.0 mV | 146.7 mV | 66.8 mV | 79.9 mV | 69.9 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| DN sink 1 | xpump.xmd1 | source | 10.0 mV | 168.6 mV | 105.6 mV | 63.1 mV | 53.1 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 2 | xpump.xmd2 | source | 10.0 mV | 168.6 mV | 105.6 mV | 63.1 mV | 53.1 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 3 | xpump.xmd3 | source | 10.0 mV | 168.6 mV | 105.6 mV | 63.1 mV | 53.1 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 4 | xpump.xmd4 | source | 10.0 mV | 168.6 mV | 105.6 mV | 63.1 mV | 53.1 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 5 | xpump.xmd5 | source | 10.0 mV | 168.6 mV | 105.6 mV | 63.1 mV | 53.1 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN cascode 1 | xpump.xcd1 | cascode | 10.0 mV | 163.7 mV | 58.9 mV | 104.8 mV | 94.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN cascode 2 | xpump.xcd2 | cascode | 10.0 mV | 163.7 mV | 58.9 mV | 104.8 mV | 94.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN cascode 3 | xpump.xcd3 | cascode | 10.0 mV | 163.7 mV | 58.9 mV | 104.8 mV | 94.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN cascode 4 | xpump.xcd4 | cascode | 10.0 mV | 163.7 mV | 58.9 mV | 104.8 mV | 94.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN cascode 5 | xpump.xcd5 | cascode | 10.0 mV | 163.7 mV | 58.9 mV | 104.8 mV | 94.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| IREF diode | xbias.xmi | source | 10.0 mV | 174.0 mV | 105.6 mV | 68.5 mV | 58.5 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| IREF cascode | xbias.xci | cascode | 10.0 mV | 435.3 mV | 56.5 mV | 378.8 mV | 368.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| 10 uA branch | xbias.xmb | source | 10.0 mV | 169.8 mV | 105.6 mV | 64.2 mV | 54.2 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| 10 uA branch cascode | xbias.xcb | cascode | 10.0 mV | 205.5 mV | 58.4 mV | 147.1 mV | 137.1 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| pfet diode | xbias.xmp | source | 10.0 mV | 96.5 mV | 75.3 mV | 21.2 mV | 11.2 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| pfet diode cascode | xbias.xcp | cascode | 10.0 mV | 627.6 mV | 62.4 mV | 565.2 mV | 555.2 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| driver fold 1 | xpump.xfol.xf1 | source | 10.0 mV | 93.4 mV | 75.2 mV | 18.2 mV | 8.2 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| driver fold 2 | xpump.xfol.xf2 | source | 10.0 mV | 95.6 mV | 75.2 mV | 20.4 mV | 10.4 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
+| driver pfet cascode 1 | xpump.xfol.xc1 | cascode | 10.0 mV | 382.0 mV | 63.8 mV | 318.3 mV | 308.3 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| driver pfet cascode 2 | xpump.xfol.xc2 | cascode | 10.0 mV | 546.7 mV | 62.6 mV | 484.1 mV | 474.1 mV | ss -40 C 1.1 V | dn | 0.350 V | holds |
+| driver nfet cascode 1 | xpump.xfol.xk1 | cascode | 10.0 mV | 406.2 mV | 52.7 mV | 353.5 mV | 343.5 mV | ss -40 C 1.1 V | dn | 0.850 V | holds |
+| driver nfet cascode 2 | xpump.xfol.xk2 | cascode | 10.0 mV | 71.5 mV | 56.8 mV | 14.8 mV | 4.8 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| driver sink 1 | xpump.xfol.xs1 | source | 10.0 mV | 161.9 mV | 115.2 mV | 46.7 mV | 36.7 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| driver sink 2 | xpump.xfol.xs2 | source | 10.0 mV | 154.4 mV | 115.2 mV | 39.2 mV | 29.2 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
+| driver output sink | xpump.xfol.xms | source | 10.0 mV | 346.3 mV | 74.4 mV | 272.0 mV | 262.0 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
 
 ### Branches at ss -40 C 1.1 V, not gating
 
 | Branch | Path | Nominal | Tolerance | \|Id\| | Error | Point | State | CPOUT | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| UP source 1 | xpump.xmu1 | 10.00 uA | 10.0 % | 9.44 uA | -5.60 % | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 2 | xpump.xmu2 | 10.00 uA | 10.0 % | 9.44 uA | -5.60 % | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 3 | xpump.xmu3 | 10.00 uA | 10.0 % | 9.44 uA | -5.60 % | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 4 | xpump.xmu4 | 10.00 uA | 10.0 % | 9.44 uA | -5.60 % | ss -40 C 1.1 V | up | 0.850 V | holds |
-| UP source 5 | xpump.xmu5 | 10.00 uA | 10.0 % | 9.44 uA | -5.60 % | ss -40 C 1.1 V | up | 0.850 V | holds |
-| DN sink 1 | xpump.xmd1 | 10.00 uA | 10.0 % | 9.98 uA | -0.24 % | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 2 | xpump.xmd2 | 10.00 uA | 10.0 % | 9.98 uA | -0.24 % | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 3 | xpump.xmd3 | 10.00 uA | 10.0 % | 9.98 uA | -0.24 % | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 4 | xpump.xmd4 | 10.00 uA | 10.0 % | 9.98 uA | -0.24 % | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| DN sink 5 | xpump.xmd5 | 10.00 uA | 10.0 % | 9.98 uA | -0.24 % | ss -40 C 1.1 V | dn | 0.350 V | holds |
-| 10 uA branch | xbias.xmb | 10.00 uA | 10.0 % | 9.98 uA | -0.19 % | ss -40 C 1.1 V | up | 0.350 V | holds |
-| pfet diode | xbias.xmp | 10.00 uA | 10.0 % | 9.98 uA | -0.19 % | ss -40 C 1.1 V | up | 0.350 V | holds |
-| pfet cascode bias | xbias.xpb | 10.00 uA | 25.0 % | 10.28 uA | +2.76 % | ss -40 C 1.1 V | up | 0.350 V | holds |
-| nfet cascode bias | xbias.xnb | 10.00 uA | 25.0 % | 7.84 uA | -21.57 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| UP source 1 | xpump.xmu1 | 10.00 uA | 10.0 % | 9.74 uA | -2.58 % | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 2 | xpump.xmu2 | 10.00 uA | 10.0 % | 9.74 uA | -2.58 % | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 3 | xpump.xmu3 | 10.00 uA | 10.0 % | 9.74 uA | -2.58 % | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 4 | xpump.xmu4 | 10.00 uA | 10.0 % | 9.74 uA | -2.58 % | ss -40 C 1.1 V | up | 0.850 V | holds |
+| UP source 5 | xpump.xmu5 | 10.00 uA | 10.0 % | 9.74 uA | -2.58 % | ss -40 C 1.1 V | up | 0.850 V | holds |
+| DN sink 1 | xpump.xmd1 | 10.00 uA | 10.0 % | 9.98 uA | -0.18 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 2 | xpump.xmd2 | 10.00 uA | 10.0 % | 9.98 uA | -0.18 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 3 | xpump.xmd3 | 10.00 uA | 10.0 % | 9.98 uA | -0.18 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 4 | xpump.xmd4 | 10.00 uA | 10.0 % | 9.98 uA | -0.18 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| DN sink 5 | xpump.xmd5 | 10.00 uA | 10.0 % | 9.98 uA | -0.18 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| 10 uA branch | xbias.xmb | 10.00 uA | 10.0 % | 9.99 uA | -0.14 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| pfet diode | xbias.xmp | 10.00 uA | 10.0 % | 9.99 uA | -0.14 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| pfet cascode bias | xbias.xpb | 10.00 uA | 25.0 % | 10.18 uA | +1.82 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| nfet cascode bias | xbias.xnb | 10.00 uA | 25.0 % | 9.08 uA | -9.22 % | ss -40 C 1.1 V | up | 0.350 V | holds |
+| driver fold 1 | xpump.xfol.xf1 | 3.00 uA | 25.0 % | 3.08 uA | +2.62 % | ss -40 C 1.1 V | dn | 0.850 V | holds |
+| driver fold 2 | xpump.xfol.xf2 | 3.00 uA | 25.0 % | 3.11 uA | +3.51 % | ss -40 C 1.1 V | up | 0.850 V | holds |
 
 ### Rails at ss -40 C 1.1 V, not gating
 
 | Rail | Node | Voltage | Beyond | Point | State | CPOUT | Result |
 |---|---|---|---|---|---|---|---|
-| VSS | xpump.xrb.x0.rb | 0.022 V | -21.8 mV | ss -40 C 1.1 V | up | 0.350 V | holds |
-| VDD | xpump.xu | 1.013 V | -86.7 mV | ss -40 C 1.1 V | up | 0.850 V | holds |
+| VSS | xpump.xfol.net4 | 0.000 V | -0.0 mV | ss -40 C 1.1 V | up | 0.250 V | holds |
+| VDD | xpump.xfol.net3 | 1.100 V | -0.0 mV | ss -40 C 1.1 V | up | 0.945 V | holds |
+
+### Amplifier band edges at ss -40 C 1.1 V, not gating
+
+| Amplifier | Point | State | Tail | Edges | Keep-out | Result |
+|---|---|---|---|---|---|---|
+| dummy-node driver | ss -40 C 1.1 V | up | xpump.xfol.xtn | on 0.520-0.525 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss -40 C 1.1 V | up | xpump.xfol.xtp | off 0.425-0.430 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss -40 C 1.1 V | up | any tail | off 0.425-0.430 V, on 0.520-0.525 V | 0.300-0.900 V | misses |
+| dummy-node driver | ss -40 C 1.1 V | dn | xpump.xfol.xtn | on 0.520-0.525 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss -40 C 1.1 V | dn | xpump.xfol.xtp | off 0.425-0.430 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss -40 C 1.1 V | dn | any tail | off 0.425-0.430 V, on 0.520-0.525 V | 0.300-0.900 V | misses |
+| dummy-node driver | ss -40 C 1.1 V | idle | xpump.xfol.xtn | on 0.520-0.525 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss -40 C 1.1 V | idle | xpump.xfol.xtp | off 0.425-0.430 V | 0.300-0.900 V | shown |
+| dummy-node driver | ss -40 C 1.1 V | idle | any tail | off 0.425-0.430 V, on 0.520-0.525 V | 0.300-0.900 V | misses |
+
+### Trackers at ss -40 C 1.1 V, not gating
+
+| Tracker | Node | Point | State | Relied | Limit | Worst inside | Inside at | Worst outside | Outside at | Result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dummy node | xpump.dummy | ss -40 C 1.1 V | up | 0.350-0.850 V | 18.6 mV | -3.4 mV | 0.350 V | none |  | holds |
+| dummy node | xpump.dummy | ss -40 C 1.1 V | dn | 0.350-0.850 V | 18.6 mV | -1.5 mV | 0.350 V | none |  | holds |
+| dummy node | xpump.dummy | ss -40 C 1.1 V | idle | 0.350-0.850 V | 18.6 mV | -2.7 mV | 0.350 V | none |  | holds |
 
 OPCHECK PASS

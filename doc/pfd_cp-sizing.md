@@ -3,15 +3,30 @@
 | Device | W (um) | L (um) | Fingers | Density (nA/sq) |
 |---|---|---|---|---|
 | mirror p unit | 177.0 | 2.8 | 18 | 158.5 |
-| cascode p unit | 45.0 | 0.5 | 5 | 112.2 |
-| bias p unit | 5.65 | 0.5 | 1 | 885.7 |
+| cascode p unit | 79.5 | 1.0 | 8 | 125.9 |
+| bias p unit | 12.23 | 1.0 | 2 | 818.2 |
 | mirror n unit | 24.5 | 6.1 | 3 | 2511.9 |
 | cascode n unit | 7.0 | 0.35 | 1 | 501.2 |
 | bias n unit | 0.5 | 0.35 | 1 | 7028.1 |
+| driver tail n | 10.5 | 2.0 | 2 | 398.1 |
+| driver bias n | 5.5 | 2.0 | 1 |  |
+| driver pair n | 40.0 | 2.0 | 4 |  |
+| driver tail p | 71.5 | 2.0 | 8 | 56.2 |
+| driver bias p | 36.0 | 2.0 | 4 |  |
+| driver pair p | 80.0 | 2.0 | 8 |  |
+| driver feed p | 17.7 | 2.8 | 2 |  |
+| driver feed n | 2.45 | 6.1 | 1 |  |
+| driver fold | 53.1 | 2.8 | 6 |  |
+| driver casc p | 23.85 | 1.0 | 3 |  |
+| driver casc n | 2.1 | 0.35 | 1 |  |
+| driver sink | 7.35 | 6.1 | 1 |  |
+| driver out n | 51.5 | 1.0 | 6 |  |
+| driver out p | 34.0 | 0.5 | 4 |  |
 
 - Headroom for two devices at 1.1 V: UP 0.218 V, DN 0.318 V, after 12 mV of switch and 10 mV of margin a device.
 - Monte Carlo: 0.92 % sigma a copy; pfet mirror 0.91 %, nfet mirror 0.92 % (gm/Id 17.1 and 14.5 per volt).
 - Switch: switch_w9p00_l0p35_f4_r2, 49128 ohm a square for the pfet at 0.85 V.
 - Switch drivers: 99 fF of switch gates on each output (charge over VDD at tt). Stages inv_w0p42_l0p15_f1_r2 (2.3 fF), inv_w0p68_l0p15_f2_r2 (7.4 fF), inv_w1p10_l0p15_f4_r2 (24.1 fF), inv_w1p80_l0p15_f8_r2 (78.4 fF), driving 3.26, 3.25, 3.25, 1.26 times their input.
-- Switch nodes: UP 133.6 fF, DN 101.0 fF; dummy node 4.01 pF wanted, a MIM of 30.0 by 67.0 um; divider 3.64 kohm Thevenin, res_high_po_0p69 of L = 14.33 um each side.
-- Charge budget of a zero-error cycle at g = 0.97: 0.365 fC. A dummy node 10 mV from CPOUT costs 2.35 fC a cycle; the gain loss of the shared node is 3.2 %.
+- Switch nodes: UP 168.5 fF, DN 101.0 fF; dummy node 5.05 pF wanted, a MIM of 30.0 by 84.5 um.
+- Dummy-node driver: relied on from 0.35 to 0.85 V with band edges kept 50 mV outside; tails of 2 uA at 398 nA a square (nfet) and 56 nA a square (pfet); output sink 65.5 uA at its weakest corner; Miller capacitor 30.0 by 33.5 um. Tracking error allowed 18.6 mV (0.25 of the in-lock row's 20 fC a cycle).
+- Charge budget of a zero-error cycle at g = 0.97: 0.365 fC. A dummy node 10 mV from CPOUT costs 2.69 fC a cycle; the gain loss of the shared node is 3.2 %.
