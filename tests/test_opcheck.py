@@ -366,24 +366,6 @@ def test_window_without_an_input_step_fails(stand_in):
                                f"tt 27 C 1.2 V, state {state}" for state in ("out", "dummy")]
 
 
-@pytest.mark.parametrize("name, plant, reason", [
-    ("amplifier1_1.txt", None, "amplifier1_1.txt: ngspice wrote no data"),
-    ("amplifier1_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)]
-     + lines[4:], "amplifier1_1.txt:4: unreadable value"),
-    ("amplifier1_0.txt", lambda lines: lines[:-2] + lines[-1:], "120 sweep steps, expected 121"),
-])
-def test_unreadable_tail_fails(stand_in, tmp_path, name, plant, reason):
-    folder = tmp_path / "run"
-    shutil.copytree(run_folders(stand_in)[0], folder)
-    data = folder / name
-    if plant:
-        data.write_text("\n".join(plant(data.read_text().split("\n"))))
-    else:
-        data.unlink()
-    with pytest.raises(CheckError, match=re.escape(reason)):
-        read_run(stand_in.assumptions, TT, "out", folder)
-
-
 def tracker(stand_in, name):
     return next(item for item in stand_in.assumptions.trackers if item.name == name)
 
@@ -514,26 +496,6 @@ def test_tracker_without_voltages_or_steps_fails(stand_in):
                     trackers=[replace(PLANTED, relied=(0.61, 0.64))])
     assert between.failures == [f"planted: no CPOUT step inside 0.610-0.640 V at tt 27 C 1.2 V, "
                                 f"state {state}" for state in ("out", "dummy")]
-
-
-@pytest.mark.parametrize("name, plant, reason", [
-    ("tracker_0.txt", None, "tracker_0.txt: ngspice wrote no data"),
-    ("tracker_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)] + lines[4:],
-     "tracker_1.txt:4: unreadable value"),
-    ("tracker_0.txt", lambda lines: [" ".join(line.split()[:2]) for line in lines],
-     "tracker_0.txt: the header does not name v(cpout), v(follow)"),
-    ("tracker_1.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
-])
-def test_unreadable_tracker_fails(stand_in, tmp_path, name, plant, reason):
-    folder = tmp_path / "run"
-    shutil.copytree(run_folders(stand_in)[0], folder)
-    data = folder / name
-    if plant:
-        data.write_text("\n".join(plant(data.read_text().split("\n"))))
-    else:
-        data.unlink()
-    with pytest.raises(CheckError, match=re.escape(reason)):
-        read_run(stand_in.assumptions, TT, "out", folder)
 
 
 def test_tracker_on_a_missing_node_fails(tmp_path, capsys):
@@ -737,6 +699,16 @@ def devices_only(lines):
 
 
 @pytest.mark.parametrize("name, plant, reason", [
+    ("amplifier1_1.txt", None, "amplifier1_1.txt: ngspice wrote no data"),
+    ("amplifier1_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)]
+     + lines[4:], "amplifier1_1.txt:4: unreadable value"),
+    ("amplifier1_0.txt", lambda lines: lines[:-2] + lines[-1:], "120 sweep steps, expected 121"),
+    ("tracker_0.txt", None, "tracker_0.txt: ngspice wrote no data"),
+    ("tracker_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)] + lines[4:],
+     "tracker_1.txt:4: unreadable value"),
+    ("tracker_0.txt", lambda lines: [" ".join(line.split()[:2]) for line in lines],
+     "tracker_0.txt: the header does not name v(cpout), v(follow)"),
+    ("tracker_1.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
     ("nodes.txt", lambda lines: lines[:3] + [lines[3].replace("e-01", "e-0x", 1)] + lines[4:],
      "nodes.txt:4: unreadable value"),
     ("nodes.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
@@ -744,7 +716,7 @@ def devices_only(lines):
     ("nodes.txt", devices_only, "nodes.txt: no node voltages"),
     ("amplifier0_nodes.txt", None, "amplifier0_nodes.txt: ngspice wrote no data"),
 ])
-def test_unreadable_node_voltages_fail(stand_in, tmp_path, name, plant, reason):
+def test_unreadable_run_file_fails(stand_in, tmp_path, name, plant, reason):
     folder = tmp_path / "run"
     shutil.copytree(run_folders(stand_in)[0], folder)
     data = folder / name
