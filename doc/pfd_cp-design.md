@@ -156,8 +156,8 @@ transconductance, R_Y the stage output node's cascoded resistance up and down an
 output devices' parallel resistance. It is compared with the .ac figure in
 `tests/test_follower.py` within a quarter.
 
-A divider held the dummy node before this driver (attempt 1 of the driver below and
-attempts 2 to 10). It sat at VDD/2, 50 mV from the benches' 0.6 V at 1.1 and 1.3 V, and
+A divider held the dummy node in attempts 2 to 10 below, after a first follower (attempt 1)
+could not source the DN current with UP held. It sat at VDD/2, 50 mV from the benches' 0.6 V at 1.1 and 1.3 V, and
 cost about 12 fC a cycle there and 59 fC with CPOUT at 0.85 V, which failed the in-lock row
 from the 0.35 and 0.85 V starts at every point. The follower's own offset costs at most
 0.08 fC (0.3 mV) at 0.6 V, and its random offset 1.40 fC at 3 sigma.
@@ -312,8 +312,9 @@ with SIGN high. SIGN moves in a gap of 1 us between the two sets, while both out
 low. Q is the integral of the holding source's current over each whole period, from 50 ns
 before its REF edge to 50 ns before the next. The periods are independent because each
 starts with the detector idle after a reset, CPOUT held by its source and every inner node
-settled: the slowest node is the dummy node, whose 3.6 kohm and 4 pF settle in 15 ns, and
-the mirror gates settle in about 150 ns. The deck fails when its transient ends before the
+settled. The dummy node, which the driver returns to CPOUT after the set-up's held states,
+read 600.0953 mV 50 ns before the first period and 600.0956 mV before the SIGN-high set at
+13.9 us (tt, 1.2 V, commit ecaf32c), and the mirror gates settle in about 150 ns. The deck fails when its transient ends before the
 last window, since ngspice's integral cuts a window short without a word.
 
 Before commit d8f3ee2 the set-up held UP and then DN, with two resets; the SIGN swap reads
@@ -487,20 +488,25 @@ to be made and stays listed.
 
 ## Run times
 
-One run of each bench, on one core and one ngspice thread, at tt, 1.2 V:
+One run of each bench, on one core and one ngspice thread, at tt, 1.2 V, on the decks of
+the signoff run of commit ecaf32c, run by hand with signoff's ngspice settings and pinned to
+one core (`taskset -c 4`) while CI ran on two others:
 
-| Bench | One run | Runs in CI |
-|---|---|---|
-| pump | 5.6 s | 9 |
-| pump_mc | about 5 s a sample | 40 |
-| line | 4.6 s | 3 |
-| recovery | 4.7 s | 9 |
-| deadzone | 79 s (119 s at commit 687fd30) | 9, and 9 more in the reset_one_gate fault |
-| lock | 70 s (91 s with Sparse 1.3 and the 10 ns step) | 9 |
+| Bench | One run | With the old divider | Runs in CI |
+|---|---|---|---|
+| pump | 23.4 s | 20.0 s | 9 |
+| pump_mc | 19.3 s a sample | | 40 |
+| line | 24.1 s | | 3 |
+| recovery | 31.0 s | | 9 |
+| deadzone | 83.0 s | 79 s | 9, and 9 more in the reset_one_gate fault |
+| lock | 71.0 s | 67.3 s | 9 |
 
-The first four are from `signoff sim` at tt. The dead-zone and lock figures are ngspice
-run by hand on the decks of a `signoff sim` run folder, four runs at a time on four cores
-of this machine. Three changes brought the two long decks down:
+The driver costs about 15 % on the short decks and 5 % on the long ones. The older table
+here gave 4.6 to 5.6 s for the first four benches; those figures were taken before trtol=1
+joined the options, which resolves every edge in far smaller steps (the pump_mc deck spends
+5,300 of its 7,400 points on the 100 ns around its DIV pulses, with or without the driver).
+
+Three changes, made before the driver, brought the two long decks down:
 
 - A maximum step of 10 ns. ngspice had used the 1 ns print step as its largest, and the
   quiet stretches between edges held 40 % of the dead-zone run's 60,024 accepted points.
