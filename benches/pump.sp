@@ -20,6 +20,11 @@ Vcp cpout 0 PWL(0 0.6
 
 Xdut ref div sign iref cpout vdd 0 pfd_cp
 
+* This deck reads settled currents, not charge at the edges, so it keeps ngspice's default
+* trtol in place of the configuration's trtol=1: at tt, 1.2 V that moved no figure by more
+* than 0.003 points or 1e-4 uA and cut the run by 16 to 49 % (design notes, Run times).
+.option trtol=7
+
 .control
 tran 1n 2400n
 

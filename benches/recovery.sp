@@ -14,6 +14,11 @@ Vcp cpout 0 PWL(0 0.6 100n 0.6 105n {vdd} 600n {vdd} 605n 0.6 700n 0.6 705n 0 12
 
 Xdut ref div sign iref cpout vdd 0 pfd_cp
 
+* This deck reads settled currents, not charge at the edges, so it keeps ngspice's default
+* trtol in place of the configuration's trtol=1: at tt, 1.2 V that moved no figure by more
+* than 0.003 points or 1e-4 uA and cut the run by 16 to 49 % (design notes, Run times).
+.option trtol=7
+
 .control
 tran 1n 1200n
 meas tran from_vdd avg i(vcp) from=500n to=600n > /dev/null

@@ -492,14 +492,21 @@ One run of each bench, on one core and one ngspice thread, at tt, 1.2 V, on the 
 the signoff run of commit ecaf32c, run by hand with signoff's ngspice settings and pinned to
 one core (`taskset -c 4`) while CI ran on two others:
 
-| Bench | One run | With the old divider | Runs in CI |
-|---|---|---|---|
-| pump | 23.4 s | 20.0 s | 9 |
-| pump_mc | 19.3 s a sample | | 40 |
-| line | 24.1 s | | 3 |
-| recovery | 31.0 s | | 9 |
-| deadzone | 83.0 s | 79 s | 9, and 9 more in the reset_one_gate fault |
-| lock | 71.0 s | 67.3 s | 9 |
+| Bench | One run | With trtol=1 | With the old divider, trtol=1 | Runs in CI |
+|---|---|---|---|---|
+| pump | 15.0 s | 23.4 s | 20.0 s | 9 |
+| pump_mc | 9.9 s a sample | 19.3 s | | 40 |
+| line | 20.2 s | 24.1 s | | 3 |
+| recovery | 19.1 s | 31.0 s | | 9 |
+| deadzone | 83.0 s | | 79 s | 9, and 9 more in the reset_one_gate fault |
+| lock | 71.0 s | | 67.3 s | 9 |
+
+The four decks that read settled currents (pump, pump_mc, line, recovery) set ngspice's
+default trtol of 7 in the deck, which overrides the configuration's trtol=1. At tt, 1.2 V
+their figures moved by at most 0.003 points of a percentage (line 0.9915 to 0.9922 %,
+pump_mc 2.0128 to 2.0118 %) and 1e-4 uA of a current. The dead-zone and lock decks, which
+integrate charge at the edges, keep trtol=1. Without the change the first 2-core CI of the
+driver (commit 406f037) took 45.1 min, over the limit.
 
 The driver costs about 15 % on the short decks and 5 % on the long ones. The older table
 here gave 4.6 to 5.6 s for the first four benches; those figures were taken before trtol=1
