@@ -559,12 +559,20 @@ corner curves two at a time (`JOBS`), with the same sizes to the byte.
 | d8f3ee2 | 2 | 36.2 min | 69 min | failed: unit tests stopped by the wall-clock limit |
 | 7c3a511 | 2 | 38.4 min (2305 s) | 73 min | passed: 650 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
 | 9655140 | 8 | 13.2 min (793 s) | 73 min | passed, as above; the unit tests took 7.6 min |
+| 406f037 | 2 | 45.1 min (2705 s) | | passed, 717 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; over the limit |
+| ee0ca14 | 2 | 39.7 min (2382 s) | | passed, 717 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
 
 The 2-core runs are pinned with `taskset -c 0,1`. The limit is 45 minutes on two cores.
 Inside the 2-core run of commit 7c3a511 the unit tests took 13 min, the primitives' spec
 and faults checks 531 s and 503 s, and the block's 1852 s and 294 s, all side by side. The
 block's figures equal those of the run of commit 2fbb2fe to four digits
 (deadzone/schematic worst 23.27, lock_step/schematic worst 6.42 mV).
+Inside the 2-core run of commit 406f037, the first with the driver, the block's spec and
+faults checks took 2160 s and 324 s, the primitives' 522 s and 531 s, and the unit tests
+15.1 min, after 3.7 min of set-up, sizing and the operating-point check.
+With the settled-current decks on the default trtol (commit ee0ca14) the block's checks took
+1842 s and 321 s and the unit tests 15.3 min, and the block's figures were those of the
+tables above to the fourth digit (mismatch 2.0558 % against 2.0542 %).
 
 Earlier figures: `signoff run signoff/pfd_cp.toml` alone on two cores, at commit 2fbb2fe's
 work tree, took 59 min with 89 min of CPU. `make overlap` took 31 min on six cores (186 min
