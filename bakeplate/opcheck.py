@@ -445,8 +445,6 @@ def deck(assumptions, point, state, library, options):
     for index, key in enumerate(assumptions.keys):
         names = " ".join(vector(key, parameter) for parameter in PARAMETERS)
         lines.append(f"wrdata sweep_{index}.txt {names}")
-    for index, tracker in enumerate(assumptions.trackers):
-        lines.append(f"wrdata tracker_{index}.txt {' '.join(tracked(assumptions, tracker))}")
     lines.append("wrdata nodes.txt allv")
     for number, amplifier in enumerate(assumptions.amplifiers):
         own = amplifier.sweep
@@ -456,11 +454,6 @@ def deck(assumptions, point, state, library, options):
             lines.append(f"wrdata amplifier{number}_{index}.txt {names}")
         lines.append(f"wrdata amplifier{number}_nodes.txt allv")
     return "\n".join(lines + [".endc", ".end", ""])
-
-
-def tracked(assumptions, tracker):
-    """The vectors of the sweep node and of the tracker's node, as wrdata heads them."""
-    return [f"v({assumptions.sweep.node.lower()})", f"v({tracker.node})"]
 
 
 def read_table(path, names, sweep):
@@ -528,8 +521,6 @@ class Run:
     amplifiers: list = field(default_factory=list)
     # (steps, {node: voltages}) of the sweep, then of each amplifier's sweep
     nodes: list = field(default_factory=list)
-    # {tracked node: (sweep node voltages, tracked node voltages)}
-    tracked: dict = field(default_factory=dict)
 
 
 def device_values(columns, key):
@@ -561,10 +552,6 @@ def read_run(assumptions, point, state, folder):
     run = Run(point, state, steps, values)
     skipped = driven(assumptions)
     run.nodes.append(read_nodes(folder / "nodes.txt", assumptions.sweep, skipped))
-    for index, tracker in enumerate(assumptions.trackers):
-        names = tracked(assumptions, tracker)
-        _, columns = read_table(folder / f"tracker_{index}.txt", names, assumptions.sweep)
-        run.tracked[tracker.node] = (columns[names[0]], columns[names[1]])
     for number, amplifier in enumerate(assumptions.amplifiers):
         tails = {}
         for index, key in enumerate(amplifier.tails):
@@ -758,13 +745,15 @@ def largest_error(errors):
 def tracker_row(tracker, run, node):
     """The worst error inside the relied-on range, which gates, and outside it, shown."""
     at = f"at {run.point}, state {run.state}"
-    sweep, voltages = run.tracked.get(tracker.node, ([], []))
-    if not run.steps or not len(sweep) == len(voltages) == len(run.steps):
+    steps, voltages = run.nodes[0] if run.nodes else ([], {})
+    voltages = voltages.get(tracker.node, [])
+    if not steps or len(voltages) != len(steps):
         return (["no voltages", "", "", ""], False,
                 f"{tracker.name}: no voltages of {tracker.node} over the {node} sweep {at}")
+    # the sweep node is held at each step, so the step is its voltage
     inside, outside = [], []
-    for step, driven_voltage, voltage in zip(run.steps, sweep, voltages):
-        (inside if tracker.covers(step) else outside).append((step, voltage - driven_voltage))
+    for step, voltage in zip(steps, voltages):
+        (inside if tracker.covers(step) else outside).append((step, voltage - step))
     low, high = tracker.relied
     worst = largest_error(inside)
     if worst is None:

@@ -85,7 +85,8 @@ def judge(stand_in, runs=None, **changes):
 
 
 def planted(stand_in, levels):
-    """The stand-in's runs with their node voltages replaced by levels[state][node]."""
+    """The stand-in's runs with their node voltages replaced by levels[state][node]. The
+    trackers' nodes go with them, so judge these runs with trackers=[]."""
     return {key: replace(run, nodes=[(run.steps, {node: [voltage] * len(run.steps)
                                                   for node, voltage in levels[run.state].items()})])
             for key, run in stand_in.runs.items()}
@@ -371,17 +372,24 @@ def tracker(stand_in, name):
 
 
 def tracked_errors(stand_in, node):
-    """(step, V(node) - V(CPOUT)) of each tt state, read apart from the check."""
+    """(step, V(node) - V(CPOUT)) of each tt state, read from the node voltages apart from the
+    check."""
     errors = {}
     for folder, state in zip(run_folders(stand_in), stand_in.assumptions.states):
-        for data in folder.glob("tracker_*.txt"):
-            lines = data.read_text().split("\n")
-            if lines[0].split()[1:] == ["v(cpout)", f"v({node})"]:
-                rows = [[float(text) for text in line.split()] for line in lines[1:]
-                        if line.strip()]
-                errors[state] = [(row[0], row[2] - row[1]) for row in rows]
+        lines = (folder / "nodes.txt").read_text().split("\n")
+        header = lines[0].split()
+        rows = [[float(text) for text in line.split()] for line in lines[1:] if line.strip()]
+        errors[state] = [(row[0], row[header.index(node)] - row[header.index("cpout")])
+                         for row in rows]
     assert len(errors) == 2
     return errors
+
+
+def dropped(run, node):
+    """The run with one node's voltages gone from its CPOUT sweep."""
+    steps, voltages = run.nodes[0]
+    return replace(run, nodes=[(steps, {name: values for name, values in voltages.items()
+                                        if name != node})] + run.nodes[1:])
 
 
 # steps 0.35 to 0.85 V by 0.05 V, the range from the third to the ninth
@@ -394,7 +402,8 @@ def planted_errors(stand_in, errors):
     for key, run in stand_in.runs.items():
         offsets = errors.get(run.state, {})
         voltages = [step + offsets.get(index, 0.0) for index, step in enumerate(run.steps)]
-        runs[key] = replace(run, tracked={"planted": (list(run.steps), voltages)})
+        steps, others = run.nodes[0]
+        runs[key] = replace(run, nodes=[(steps, {**others, "planted": voltages})] + run.nodes[1:])
     return runs
 
 
@@ -473,7 +482,7 @@ def test_offset_follower_reads_its_offset(stand_in):
 
 def test_crossing_trackers_print_but_never_gate(stand_in):
     follower = tracker(stand_in, "follower")
-    missing = {key: replace(run, tracked={}) if key[0] == "crossing" else run
+    missing = {key: dropped(run, "follow") if key[0] == "crossing" else run
                for key, run in stand_in.runs.items()}
     for runs, shown in ((stand_in.runs, "-89.2 mV"), (missing, "no voltages")):
         report = evaluate(replace(stand_in.assumptions, trackers=[follower]), [TT], runs, {},
@@ -485,7 +494,7 @@ def test_crossing_trackers_print_but_never_gate(stand_in):
 
 
 def test_tracker_without_voltages_or_steps_fails(stand_in):
-    runs = {key: replace(run, tracked={}) if run.state == "dummy" else run
+    runs = {key: dropped(run, "follow") if run.state == "dummy" else run
             for key, run in stand_in.runs.items()}
     report = judge(stand_in, runs, trackers=[tracker(stand_in, "follower")])
     assert report.failures == [
@@ -502,7 +511,7 @@ def test_tracker_on_a_missing_node_fails(tmp_path, capsys):
     data = one_state()
     data["trackers"][0]["node"] = "xfollow.none"
     failed(*check_cli(tmp_path, capsys, write(tmp_path, data)),
-           "ngspice has no vector xfollow.none (no such node)")
+           "follower: no voltages of xfollow.none over the CPOUT sweep at tt 27 C 1.2 V")
 
 
 @pytest.mark.parametrize("changes, reason", [
@@ -589,15 +598,15 @@ def test_worst_node_in_both_orders(stand_in, deep, shallow, rail):
                    {"out": {"shallow": shallow, "deep": deep}, "dummy": middle},
                    {"out": {"shallow": shallow}, "dummy": {"deep": deep}},
                    {"out": {"deep": deep}, "dummy": {"shallow": shallow}}):
-        report = judge(stand_in, runs=planted(stand_in, levels))
+        report = judge(stand_in, runs=planted(stand_in, levels), trackers=[])
         assert not report.passed
         state = next(state for state, nodes in levels.items() if "deep" in nodes)
         assert report.failures == [
             f"node deep at {deep:.3f} V is 150.0 mV {rail}, more than 100.0 mV, at "
             f"tt 27 C 1.2 V, state {state}, CPOUT 0.350 V (2 nodes past the limit)"]
 
-    inside = judge(stand_in, runs=planted(stand_in, {"out": {"low": -0.099, "high": 1.299},
-                                                     "dummy": middle}))
+    levels = {"out": {"low": -0.099, "high": 1.299}, "dummy": middle}
+    inside = judge(stand_in, runs=planted(stand_in, levels), trackers=[])
     assert inside.passed, inside.failures
     assert row(inside, "Rails", "VSS")["Beyond"] == "99.0 mV"
     assert row(inside, "Rails", "VDD")["Node"] == "high"
@@ -703,12 +712,6 @@ def devices_only(lines):
     ("amplifier1_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)]
      + lines[4:], "amplifier1_1.txt:4: unreadable value"),
     ("amplifier1_0.txt", lambda lines: lines[:-2] + lines[-1:], "120 sweep steps, expected 121"),
-    ("tracker_0.txt", None, "tracker_0.txt: ngspice wrote no data"),
-    ("tracker_1.txt", lambda lines: lines[:3] + [lines[3].replace("e-0", "e-x", 1)] + lines[4:],
-     "tracker_1.txt:4: unreadable value"),
-    ("tracker_0.txt", lambda lines: [" ".join(line.split()[:2]) for line in lines],
-     "tracker_0.txt: the header does not name v(cpout), v(follow)"),
-    ("tracker_1.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
     ("nodes.txt", lambda lines: lines[:3] + [lines[3].replace("e-01", "e-0x", 1)] + lines[4:],
      "nodes.txt:4: unreadable value"),
     ("nodes.txt", lambda lines: lines[:-2] + lines[-1:], "10 sweep steps, expected 11"),
@@ -871,8 +874,8 @@ def test_dc_sweep_vectors_match_an_op(stand_in, tmp_path):
     # the follower's tracking error, a few mV, from the op against the check's table
     error, = read_figures(output, "op_error")
     assert 1e-3 < abs(error) < 2e-2
-    sweep, voltages = run.tracked["follow"]
-    assert voltages[step] - sweep[step] == pytest.approx(error, abs=1e-6)
+    steps, voltages = run.nodes[0]
+    assert voltages["follow"][step] - steps[step] == pytest.approx(error, abs=1e-6)
     cells = tracker_cells(judge(stand_in, trackers=[
         replace(tracker(stand_in, "follower"), relied=(0.6, 0.6))]), "follower")
     assert cells["out"][:2] == [f"{error * 1e3:+.1f} mV", "0.600 V"]
