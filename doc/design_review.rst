@@ -184,9 +184,10 @@ affects a record.
      - high
      - Replaced by the fix of DR17. The full pump bench still runs at the ss,
        -40 C, 1.1 V crossing.
-     - The full pump bench ran once at ss, -40 C, 1.1 V on the block with the
-       driver and the 1.0 um UP cascode: mismatch 2.52 % (5.92 % before). The
-       crossing study waits (``plan:study:crossings``).
+     - The full pump bench ran once at ss, -40 C, 1.1 V on attempt 14's design
+       (the sized driver and the 1.0 um UP cascode): mismatch 2.52 % (5.92 %
+       before); not rerun on the drawn design. The crossing study waits
+       (``plan:study:crossings``).
    * - DR15
      - A charge window ending 200 ns after the reset counts 0.2 fC of a 1 nA
        idle current, so net_ratio reads 0.87 where the whole period gives

@@ -424,11 +424,15 @@ cores shared with the split study, SIGNOFF OPEN) gave:
 | ff, 1.2 V | 0.958, 1.174, 1.272, 0.837 | 1.082, 1.050, 1.056, 1.053 | -0.19 / -0.32 | 0.043 / 0.010 / 0.002 |
 | ff, 1.3 V | 1.382, 0.742, 0.833, 1.275 | 1.072, 1.052, 1.060, 1.049 | +0.47 / +0.34 | 0.048 / 0.020 / 0.010 |
 
-net_ratio is met at the six points of 1.2 and 1.3 V and missed at the three of 1.1 V, where
-the zero-error cycle nets -0.58 to -0.83 fC against the budget of 0.36 fC. deadzone_gain is
-1.035 to 1.091 and lock_step at most 0.10 mV. On commit ecaf32c's build, before this issue's
-three attempts, the same decks read net_ratio -4.12 to 6.30, q0_fc +0.2 to +7.9 fC and
-deadzone_gain 1.04 to 1.22.
+net_ratio is met at the six points of 1.2 and 1.3 V, with CPOUT at 0.6 V on the schematic
+netlists, and missed at the three of 1.1 V, where the zero-error cycle nets -0.58 to
+-0.83 fC against the budget of 0.36 fC. It also misses at the ss, -40 C and ff, 100 C
+crossings at 1.1 and 1.3 V, with the wrong sign at ff, 100 C, 1.3 V (the net charge for
+-30 ps with SIGN low), with CPOUT at 0.35 V at tt, 1.2 V, and at ss, 100 C, 1.3 V with the
+library cells' extracted netlists in place of their schematic subcircuits, which carry no
+junction areas. deadzone_gain is 1.035 to 1.091 and lock_step at most 0.10 mV. On commit
+ecaf32c's build, before this issue's three attempts, the same decks read net_ratio -4.12 to
+6.30, q0_fc +0.2 to +7.9 fC and deadzone_gain 1.04 to 1.22.
 
 With the dummy node fixed at VDD/2 (commit 2fbb2fe, `signoff run` pinned to two cores,
 59 min) the same decks gave net_ratio from -21.1 to 23.3, q0_fc from -19.5 to 33.5 fC, and
@@ -593,8 +597,9 @@ divider and the new cascode read 1.60 % at ff.
 
 The full pump bench at the crossing ss, -40 C, 1.1 V (ngspice on the run deck of the ss,
 1.1 V point with the ss models at -40 C, not a signoff run) gave icp of 49.35 and 49.94 uA
-and a mismatch of 2.52 %, where it gave 5.92 % before. The crossing study itself is still
-to be made and stays listed.
+and a mismatch of 2.52 % on attempt 14's design (commit ecaf32c), where it gave 5.92 %
+before. It was not rerun on the drawn design, which attempt 15 resized. The crossing study
+itself is still to be made and stays listed.
 
 ## Attempts
 
