@@ -182,11 +182,11 @@ affects a record.
      - The budget points 0.35, 0.6 and 0.85 V all pass while neither input
        pair conducts at 0.5 V.
      - high
-     - Replaced by the fix of DR17. The full pump bench still runs at the ss,
-       -40 C, 1.1 V crossing.
-     - The full pump bench ran once at ss, -40 C, 1.1 V on attempt 14's design
-       (the sized driver and the 1.0 um UP cascode): mismatch 2.52 % (5.92 %
-       before); not rerun on the drawn design. The crossing study waits
+     - Replaced by the fix of DR17.
+     - ``make opcheck`` prints the ss, -40 C, 1.1 V crossing without gating
+       (DR17 row). The full pump bench has not run there on the drawn design;
+       its one run, on attempt 14's design, is in the pump design notes,
+       section Pump rows on the schematic. The crossing study waits
        (``plan:study:crossings``).
    * - DR15
      - A charge window ending 200 ns after the reset counts 0.2 fC of a 1 nA
