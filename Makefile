@@ -6,7 +6,7 @@ JOBS ?= 2
 SAMPLES ?= 40
 REQUIREMENTS = $(BUILD)/.requirements
 
-.PHONY: all views schematic netlist opcheck follower records overlap split budget tolerance mc mc-deadzone signoff $(SIGNOFF_RUNS) rings unit test clean
+.PHONY: all views schematic netlist opcheck follower records overlap split budget tolerance mc mc-deadzone signoff $(SIGNOFF_RUNS) rings implants unit test clean
 
 all: signoff
 
@@ -97,6 +97,11 @@ rings: views
 		$(PYTHON) -m bakeplate.ringcheck "$$gds" --nets "$$nets" --supply "$$supply" || status=1; \
 	done < $(BUILD)/rings.txt; exit $$status
 
+# the implant check on every instance of the sweep
+implants: views
+	@test -s $(BUILD)/layouts.txt || { echo "no layout listed in $(BUILD)/layouts.txt" >&2; exit 1; }
+	xargs $(PYTHON) -m bakeplate.implantcheck < $(BUILD)/layouts.txt
+
 signoff: views schematic
 	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) -O $(SIGNOFF_RUNS)
 
@@ -104,7 +109,7 @@ signoff: views schematic
 unit:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=$(BUILD)/pytest tests
 
-test: rings opcheck
+test: rings implants opcheck
 	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) -O unit $(SIGNOFF_RUNS)
 
 clean:

@@ -26,6 +26,9 @@ RAIL = 0.48
 TAP = rules.LICON_SIZE + 2 * rules.TAP_ENCLOSE_LICON
 TAP_LI = rules.LICON_SIZE + 2 * rules.LI_ENCLOSE_LICON_END
 TAP_IMPLANT = TAP + 2 * rules.IMPLANT_ENCLOSE_TAP
+# a p-tap's end from the cell's edge: the implant's enclosure, and at least half the tap
+# spacing, so that the taps of two abutted cells keep difftap.3 between them
+PTAP_END = max(rules.IMPLANT_ENCLOSE_TAP, rules.snap(rules.DIFFTAP_SPACE / 2))
 
 # A riser at a cell edge keeps its via pads half a met2 space from the edge, with margin.
 RISER_EDGE = 0.15
@@ -306,12 +309,13 @@ def placement(frame, items):
 # drawing
 
 def draw_rail(canvas, kind, width, cy):
-    """A tap strip under a met1 rail, so abutted cells share them.
+    """A tap strip under a met1 rail, so abutted cells share the rail.
 
-    The rail, its li1 and the implant run from edge to edge. An n-tap stops short of the
-    edges by the n-well's enclosure, since a single cell's well ends there.
+    The rail, its li1 and the implant run from edge to edge, and the tap stops short of both
+    edges: an n-tap by the n-well's enclosure, since a single cell's well ends there, and a
+    p-tap by PTAP_END, since a single cell's implant ends there.
     """
-    end = rules.NWELL_ENCLOSE_NTAP if kind == "n" else 0
+    end = rules.NWELL_ENCLOSE_NTAP if kind == "n" else PTAP_END
     inner = end + rules.TAP_ENCLOSE_LICON
     canvas.rect("tap", Box(end, cy - TAP / 2, width - end, cy + TAP / 2))
     canvas.contact_row("licon", rules.LICON_SIZE, rules.LICON_SPACE, inner, width - inner, cy)

@@ -44,7 +44,7 @@ NWELL_SPACE_NDIFF = 0.34      # difftap.9
 NWELL_WIDTH = 0.84            # nwell.1
 
 # implants
-IMPLANT_ENCLOSE_TAP = 0.125   # nsd.5a / psd.5a
+IMPLANT_ENCLOSE_TAP = 0.125   # nsd.5a, psd.5a (diff) and nsd.5b, psd.5b (tap)
 IMPLANT_WIDTH = 0.38          # nsdm.2 / psdm.2
 IMPLANT_SPACE = 0.38          # nsdm.1 / psdm.1
 LVTN_ENCLOSE_GATE = 0.18      # lvtn.4b

@@ -174,13 +174,15 @@ def cells():
 
 def build(out="build"):
     out = Path(out)
-    ringed = []
+    ringed, layouts = [], []
     for primitive in primitives(out):
         gds, _ = primitive.write(out)
+        layouts.append(f"{gds}\n")
         if primitive.rings:
             ringed.append(f"{gds} {','.join(primitive.sensitive)} "
                           f"{supply_text(primitive.supplies())}")
     (out / "rings.txt").write_text("".join(f"{line}\n" for line in ringed))
+    (out / "layouts.txt").write_text("".join(layouts))
     benches = out / "benches"
     benches.mkdir(parents=True, exist_ok=True)
     (benches / "mirror.sp").write_text(mirror_deck(mirrors()))

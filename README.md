@@ -48,6 +48,24 @@ otherwise VSS for a p-tap ring and VDD for an n-tap ring. The sweep writes the
 ringed instances to `build/rings.txt` with their sensitive nets and ring
 supplies, and `make rings` runs the check on each.
 
+The implant check is our own too, because the kit's DRC deck that `signoff run`
+applies has no rule for the implant's enclosure of diffusion and tap:
+
+    python3 -m bakeplate.implantcheck build/gds/CELL.gds ...
+
+It holds each diffusion and tap to the kit's 0.125 um enclosure by its nsdm or
+psdm (nsd.5a, nsd.5b, psd.5a, psd.5b), except beside a butting edge, prints a line
+for each place that falls short with its least enclosure, and ends with
+`IMPLANT PASS` or `IMPLANT FAIL`. `make implants` runs it on every cell that the
+sweep lists in `build/layouts.txt`.
+
+## Known issues
+
+Misses of the kit's rules or of the project's limits that `signoff run` does not
+show are listed here by the name of their item; those that it shows are in
+`signoff/pending`. None is open: the implant check passes on every cell of the
+sweep.
+
 ## Tools
 
 The project needs Magic, netgen, KLayout, ngspice, the sky130A kit under
@@ -58,7 +76,7 @@ which caps the CPU time of each of our own ngspice runs. Python packages are in
 ## Commands
 
     make        # install the Python packages, build every layout and netlist, then signoff run
-    make test   # the same set-up, the ring and operating-point checks, then the unit tests and signoff run (CI runs this)
+    make test   # the same set-up, the ring, implant and operating-point checks, then the unit tests and signoff run (CI runs this)
 
 Both commands run `signoff run` on `signoff/primitives.toml` and `signoff/pfd_cp.toml`
 side by side, and `make test` runs the unit tests beside them, each job's output printed
@@ -107,7 +125,7 @@ which CI prints at the end of every run.
 
 | Path | Holds |
 |---|---|
-| bakeplate/ | primitives, rule values, unit-device generation, the ring check, bench decks, sweep |
+| bakeplate/ | primitives, rule values, unit-device generation, the ring and implant checks, bench decks, sweep |
 | benches/ | ngspice testbenches |
 | signoff/ | configurations, the locked limits and the open items |
 | doc/ | design notes, datasheets and the design-review table |

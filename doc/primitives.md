@@ -181,7 +181,11 @@ a pfet share an input one met1 wire joins the two contacts and carries the pin.
 Y and the pass-gate ends run on met1 risers between devices, and longer joins on
 met2 tracks under the nfets, between the rows and over the pfets. The rails, the
 implants, lvtn and the n-well run from edge to edge, and every gate of one size
-has the same height, so gates of one size abut in a row on shared rails.
+has the same height, so gates of one size abut in a row on shared rails. The taps
+stop short of the cell's edges: the n-tap by 0.18 um, the n-well's enclosure of it
+(difftap.10), and the p-tap by 0.135 um, which keeps the psdm's 0.125 um enclosure
+of the tap's ends (psd.5b) in a gate alone and leaves 0.27 um between the taps of
+two abutted gates (difftap.3).
 `gate_row` abuts gates into one cell, with the ports of gate k renamed Xk_A,
 Xk_Y and so on. The sweep signs off two rows at each size, the five kinds in
 order and a mixed row (`mux2 mux2 inv nand4 inv nand2 nand3 mux2`) that puts
@@ -230,6 +234,26 @@ The fault ring_gap (`tests/faults/ring_gap.patch`) removes the tap of one side
 of every ring that `draw_ring` draws, leaving its li1 and met1 in place. The
 faults check of `signoff run signoff/primitives.toml` plants it, rebuilds the
 views and expects `make rings` to print RING FAIL.
+
+## Implant check
+
+The kit's KLayout deck that `signoff run` applies has no rule for the implant's
+enclosure of diffusion and tap, and the drc check, Magic's full rules included,
+passed gates whose p-tap ended flush with its psdm at both cell edges. `python3 -m
+bakeplate.implantcheck CELL.gds ...` checks these rules of the kit on the
+flattened layout: each diffusion (nsd.5a, psd.5a) and each tap (nsd.5b, psd.5b)
+lies inside its nsdm or psdm by 0.125 um, except within 0.125 um of a butting
+diffusion or tap of the other implant, where it only has to be covered; and no
+diffusion or tap lies in neither implant (n/psd.9). Each place that falls short
+gets a line with its rule, its box and its least enclosure on the 5 nm grid, and
+the run ends with `IMPLANT PASS` or `IMPLANT FAIL`; a missing or unreadable file
+or a layout with no diffusion fails. `make implants` runs it on every cell that
+the sweep lists in `build/layouts.txt`, and `make test` runs `make implants`.
+
+The fault ptap_to_edge (`tests/faults/ptap_to_edge.patch`) draws every gate's
+p-tap on to both cell edges, flush with its psdm. The faults check of `signoff run
+signoff/primitives.toml` plants it, rebuilds the views and expects `make
+implants` to print IMPLANT FAIL.
 
 ## Sweep and results
 
