@@ -714,8 +714,18 @@ corner curves two at a time (`JOBS`), with the same sizes to the byte.
 | ee0ca14 | 2 | 39.7 min (2382 s) | | passed, 717 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
 | 1c65c15 | 8 | 15.8 min (945 s) | | passed, as above; the unit tests took 8.7 min and the block's checks 562 s and 140 s |
 | c9f3299 | 2 | 38.1 min (2285 s) | 70 min | passed, 809 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; the unit tests took 16.0 min and the block's checks 1521 s and 291 s |
+| 900b943 | 8 | 31.3 min (1877 s) | | passed, 844 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; the unit tests took 15.1 min and the block's checks 948 s and 183 s |
+| 900b943 | 2 | 53.0 min (3181 s) | | passed, as above; over 45 minutes; the unit tests took 17.0 min, the primitives' spec and faults checks 525 s and 654 s, the block's 2073 s and 462 s |
+| a54b7e3 | 2 | 56.9 min (3413 s) | | passed, 812 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; over 45 minutes; the unit tests took 20.6 min, the primitives' spec and faults checks 692 s and 704 s, the block's 2338 s and 398 s |
 
 The 2-core runs are pinned with `taskset -c 0,1`. The limit is 45 minutes on two cores.
+The two-core runs of commits 900b943 and a54b7e3 were made one after the other on the same
+day (2026-12-24) on the same machine. Commit 900b943 adds the implant check and the fault
+ptap_to_edge, whose patch, build and command took 10 s inside the faults check, and its
+run was 3.9 min shorter than that of commit a54b7e3 before it. Both are over 45 minutes
+and under the hour, with the block's spec check 550 s to 820 s slower than in the run of
+commit c9f3299 on unchanged decks. What made this
+machine slower was not looked into, and no deck was shortened.
 Inside the 2-core run of commit 7c3a511 the unit tests took 13 min, the primitives' spec
 and faults checks 531 s and 503 s, and the block's 1852 s and 294 s, all side by side. The
 block's figures equal those of the run of commit 2fbb2fe to four digits
