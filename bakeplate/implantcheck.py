@@ -10,16 +10,12 @@ import sys
 import klayout.db as db
 
 from bakeplate.bench import failing_parser
-from bakeplate.ringcheck import CheckError, box_text, index, read, um
+from bakeplate.ringcheck import CheckError, box_text, flat, read, um
 from bakeplate.rules import GRID, IMPLANT_ENCLOSE_TAP
 
 # implant, the other implant, and the rule name for diffusion and for tap
 IMPLANTS = [("nsdm", "psdm", "nsd"), ("psdm", "nsdm", "psd")]
 RULES = [("diff", "tap", "5a"), ("tap", "diff", "5b")]
-
-
-def flat(layout, top, name):
-    return db.Region(top.begin_shapes_rec(index(layout, name))).merged()
 
 
 def short_of(region, implant, exempt, enclosure):
@@ -49,7 +45,7 @@ def check(gds):
         return False, [str(err)]
     dbu = layout.dbu
     enclosure = round(IMPLANT_ENCLOSE_TAP / dbu)
-    layers = {name: flat(layout, top, name) for name in ("diff", "tap", "nsdm", "psdm")}
+    layers = {name: flat(layout, top, name).merged() for name in ("diff", "tap", "nsdm", "psdm")}
     if (layers["diff"] + layers["tap"]).is_empty():
         return False, [f"{top.name}: no diffusion or tap to check"]
 

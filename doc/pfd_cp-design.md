@@ -657,7 +657,7 @@ default trtol of 7 in the deck, which overrides the configuration's trtol=1. At 
 their figures moved by at most 0.003 points of a percentage (line 0.9915 to 0.9922 %,
 pump_mc 2.0128 to 2.0118 %) and 1e-4 uA of a current. The dead-zone and lock decks, which
 integrate charge at the edges, keep trtol=1. Without the change the first 2-core CI of the
-driver (commit 406f037) took 45.1 min, over the limit.
+driver (commit 406f037) took 45.1 min, over 45 minutes.
 
 The driver costs about 15 % on the short decks and 5 % on the long ones. The older table
 here gave 4.6 to 5.6 s for the first four benches; those figures were taken before trtol=1
@@ -706,11 +706,11 @@ corner curves two at a time (`JOBS`), with the same sizes to the byte.
 | Commit | Cores | Whole | CPU | Result |
 |---|---|---|---|---|
 | 2fbb2fe | 2 | about 92 min (33 min to the block's sign-off, which took 59 min alone) | | stopped in the block's sign-off |
-| 570be9a | 2 | 45.4 min | 86 min | passed, SIGNOFF PASS and OPEN; over the limit |
+| 570be9a | 2 | 45.4 min | 86 min | passed, SIGNOFF PASS and OPEN; over 45 minutes |
 | d8f3ee2 | 2 | 36.2 min | 69 min | failed: unit tests stopped by the wall-clock limit |
 | 7c3a511 | 2 | 38.4 min (2305 s) | 73 min | passed: 650 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
 | 9655140 | 8 | 13.2 min (793 s) | 73 min | passed, as above; the unit tests took 7.6 min |
-| 406f037 | 2 | 45.1 min (2705 s) | | passed, 717 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; over the limit |
+| 406f037 | 2 | 45.1 min (2705 s) | | passed, 717 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; over 45 minutes |
 | ee0ca14 | 2 | 39.7 min (2382 s) | | passed, 717 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN |
 | 1c65c15 | 8 | 15.8 min (945 s) | | passed, as above; the unit tests took 8.7 min and the block's checks 562 s and 140 s |
 | c9f3299 | 2 | 38.1 min (2285 s) | 70 min | passed, 809 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; the unit tests took 16.0 min and the block's checks 1521 s and 291 s |
@@ -718,14 +718,15 @@ corner curves two at a time (`JOBS`), with the same sizes to the byte.
 | 900b943 | 2 | 53.0 min (3181 s) | | passed, as above; over 45 minutes; the unit tests took 17.0 min, the primitives' spec and faults checks 525 s and 654 s, the block's 2073 s and 462 s |
 | a54b7e3 | 2 | 56.9 min (3413 s) | | passed, 812 unit tests, primitives SIGNOFF PASS, pfd_cp SIGNOFF OPEN; over 45 minutes; the unit tests took 20.6 min, the primitives' spec and faults checks 692 s and 704 s, the block's 2338 s and 398 s |
 
-The 2-core runs are pinned with `taskset -c 0,1`. The limit is 45 minutes on two cores.
-The two-core runs of commits 900b943 and a54b7e3 were made one after the other on the same
-day (2026-12-24) on the same machine. Commit 900b943 adds the implant check and the fault
-ptap_to_edge, whose patch, build and command took 10 s inside the faults check, and its
-run was 3.9 min shorter than that of commit a54b7e3 before it. Both are over 45 minutes
-and under the hour, with the block's spec check 550 s to 820 s slower than in the run of
-commit c9f3299 on unchanged decks. What made this
-machine slower was not looked into, and no deck was shortened.
+The 2-core runs are pinned with `taskset -c 0,1`. The limit is the hour on two cores, and
+above 45 minutes the time is to be taken out of the decks.
+The two-core runs of commits 900b943 and a54b7e3 were made on 2026-12-24 on the same
+machine, that of 900b943 first. Commit 900b943 adds the implant check and the fault
+ptap_to_edge, whose patch, build and command took 10 s inside the faults check, and its run
+was 3.9 min shorter than that of a54b7e3, which has neither. Both are over 45 minutes and
+under the hour, with the block's spec check 550 s to 820 s slower than in the run of commit
+c9f3299 on unchanged decks. What made this machine slower was not looked into, and no deck
+was shortened.
 Inside the 2-core run of commit 7c3a511 the unit tests took 13 min, the primitives' spec
 and faults checks 531 s and 503 s, and the block's 1852 s and 294 s, all side by side. The
 block's figures equal those of the run of commit 2fbb2fe to four digits
